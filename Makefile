@@ -1,0 +1,37 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kursa.toml
+
+.PHONY: all deps pattern column test test-own signoff clean
+
+all: rtl pattern
+
+-include rtl/rtl.mk
+
+# SET-UP
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
+
+# GENERATED BENCH INPUTS
+# Committed in tests/cases; signoff's rebuilt check compares them with a fresh copy.
+pattern: build/pattern/column_pattern.inc
+
+build/pattern/column_pattern.inc: benches/make_pattern.py
+	$(PYTHON) benches/make_pattern.py build/pattern
+
+# MAIN JOB
+column: all
+	$(SIGNOFF) sim $(CONFIG) column --corner tt
+
+# TESTS
+test: deps all test-own signoff
+
+test-own:
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) test-rtl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

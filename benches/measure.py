@@ -1,0 +1,305 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class BadInput(Exception):
+    pass
+
+
+# TABLES
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header:
+        raise BadInput(f"{path} has no header line")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BadInput(f"{path} lacks {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise BadInput(f"{path}:{number} has {len(words)} fields, not {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BadInput(f"{path}:{number} is not numeric") from None
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    if len(columns[header[0]]) < 2:
+        raise BadInput(f"{path} holds fewer than two points")
+    return columns
+
+
+# WAVEFORMS
+def crossings(times, values, level, falling=True):
+    """Times at which values cross level, by linear interpolation."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before > level >= after) if falling else (before < level <= after):
+            fraction = (before - level) / (before - after)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def value_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise BadInput(f"time {when} lies outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span == 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (when - times[low]) / span
+
+
+def strobe_values(times, signal, strobe, level):
+    """Signal at every falling edge of the strobe: the next stage's sampling instants."""
+    return [value_at(times, signal, when) for when in crossings(times, strobe, level)]
+
+
+# FIGURES
+def wrong_reads(measured, expected, tolerance):
+    """Reads off by more than the tolerance; a missing or extra read counts as wrong."""
+    wrong = sum(1 for got, want in zip(measured, expected) if abs(got - want) > tolerance)
+    return wrong + abs(len(measured) - len(expected))
+
+
+def best_fit(inputs, outputs):
+    """Least-squares gain and offset."""
+    if len(inputs) != len(outputs) or len(inputs) < 3:
+        raise BadInput("a fit needs at least three pairs of equal count")
+    count = len(inputs)
+    mean_in, mean_out = sum(inputs) / count, sum(outputs) / count
+    spread = sum((x - mean_in) ** 2 for x in inputs)
+    if spread == 0:
+        raise BadInput("a fit needs more than one input level")
+    gain = sum((x - mean_in) * (y - mean_out) for x, y in zip(inputs, outputs)) / spread
+    return gain, mean_out - gain * mean_in
+
+
+def inl(inputs, outputs):
+    """Largest distance from the best-fit line, in the outputs' unit."""
+    gain, offset = best_fit(inputs, outputs)
+    return max(abs(y - (gain * x + offset)) for x, y in zip(inputs, outputs))
+
+
+def rms_spread(values):
+    """Rms about the mean."""
+    if len(values) < 2:
+        raise BadInput("a spread needs at least two values")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
+
+
+# EXPECTED READS
+def read_expected(path):
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 5:
+            raise BadInput(f"{path}: '{line}' is not 'read sample cell level three_cell'")
+        rows.append((int(words[1]), int(words[2]), float(words[3]), int(words[4])))
+    if not rows:
+        raise BadInput(f"{path} lists no reads")
+    return rows
+
+
+# BENCHES
+def delays(times, start, stop, level, start_falling=True, stop_falling=False):
+    """From each edge of start to the nearest edge of stop, signed: negative where stop came first."""
+    ends = crossings(times, stop, level, stop_falling)
+    if not ends:
+        return []
+    return [min((end - when for end in ends), key=abs) for when in crossings(times, start, level, start_falling)]
+
+
+def column(folder, expected_path, tolerance_mv=15.0):
+    names = ["time", "vout", "smp", "raddr", "err", "rst", "bp0", "wrn0", "bp1", "wrn1"]
+    table = read_table(Path(folder) / "column.dat", names)
+    times = table["time"]
+    high = max(max(table["smp"]), max(table["rst"]))
+    if high <= 0:
+        raise BadInput("the strobe and the reset never rose")
+    threshold = high / 2
+
+    # reads at the strobe
+    measured = [1000 * v for v in strobe_values(times, table["vout"], table["smp"], threshold)]
+    cells = [round(v) for v in strobe_values(times, table["raddr"], table["smp"], threshold)]
+    expected = read_expected(expected_path)
+    wrong = wrong_reads(measured, [level for _, _, level, _ in expected], tolerance_mv)
+    wrong += sum(1 for got, (_, cell, _, _) in zip(cells, expected) if got != cell)
+    errors = len(crossings(times, table["err"], threshold, falling=False))
+
+    # linearity over the distinct levels, first read of each
+    pairs = {}
+    for got, (_, _, level, _) in zip(measured, expected):
+        pairs.setdefault(level, got)
+
+    # output difference left at the end of each reset that follows a read
+    reads = crossings(times, table["smp"], threshold)
+    ends = crossings(times, table["rst"], threshold)
+    residual = [abs(1000 * value_at(times, table["vout"], end)) for end in ends if any(r < end for r in reads)]
+    if not residual:
+        raise BadInput("no reset followed a read")
+
+    # sampling cell's BP low to the next cell's BP high or WRN low
+    to_bp = delays(times, table["bp0"], table["bp1"], threshold, True, False)
+    to_wr = delays(times, table["bp0"], table["wrn1"], threshold, True, True)
+    if not to_bp or not to_wr:
+        raise BadInput("cell 0 was never followed by cell 1")
+
+    return {"wrong_reads": wrong + errors, "reads": len(measured), "logic_errors": errors,
+            "inl_mv": inl(list(pairs), list(pairs.values())),
+            "first_read_error_mv": abs(measured[0] - expected[0][2]) if measured else float("nan"),
+            "reset_residual_mv": max(residual),
+            "bp_to_next_ns": 1e9 * min(to_bp + to_wr)}
+
+
+def strobe_reads(folder, name, count=None, logic=True):
+    """Reads (mV) at the strobe's falling edges; with the logic running, also their cells and
+    the logic's error pulses."""
+    names = ["time", "vout", "smp"] + (["raddr", "err"] if logic else [])
+    table = read_table(Path(folder) / name, names)
+    times, threshold = table["time"], max(table["smp"]) / 2
+    if threshold <= 0:
+        raise BadInput(f"{name}: the strobe never rose")
+    reads = [1000 * v for v in strobe_values(times, table["vout"], table["smp"], threshold)]
+    cells, errors = [], 0
+    if logic:
+        cells = [round(v) for v in strobe_values(times, table["raddr"], table["smp"], threshold)]
+        errors = len(crossings(times, table["err"], threshold, falling=False))
+    if count is not None and len(reads) != count:
+        raise BadInput(f"{name}: {len(reads)} reads, not {count}")
+    return reads, cells, errors
+
+
+def pedestal(folder, cells_in_array=32):
+    reads, cells, errors = strobe_reads(folder, "pedestal.dat")
+    first = {}
+    for cell, value in zip(cells, reads):
+        first.setdefault(cell, value)
+    if sorted(first) != list(range(cells_in_array)):
+        raise BadInput(f"pedestal: read cells {sorted(first)}, not all {cells_in_array}")
+    values = list(first.values())
+    return {"rms_mv": rms_spread(values), "mean_mv": sum(values) / len(values),
+            "worst_mv": max(values, key=abs), "logic_errors": errors}
+
+
+RIPPLE_PHASES = ["sampling", "transfer", "strobe", "bp"]
+
+
+def ripple(folder, reads_per_run=4):
+    clean, _, _ = strobe_reads(folder, "ripple0.dat", reads_per_run, logic=False)
+    figures = {}
+    for run, phase in enumerate(RIPPLE_PHASES, start=1):
+        reads, _, _ = strobe_reads(folder, f"ripple{run}.dat", reads_per_run, logic=False)
+        figures[f"{phase}_mv"] = max(abs(a - b) for a, b in zip(reads, clean))
+    figures["error_mv"] = max(figures.values())
+    return figures
+
+
+def settle(folder, at=20e-9, transfer=200e-9):
+    table = read_table(Path(folder) / "settle.dat", ["time", "vout", "rd0", "rd1", "vra"])
+    times = table["time"]
+    threshold = max(table["rd0"]) / 2
+    errors, kicks = [], []
+    for line in ("rd0", "rd1"):
+        starts = crossings(times, table[line], threshold, falling=False)
+        if len(starts) != 1:
+            raise BadInput(f"settle: {line} closed {len(starts)} times, not once")
+        start = starts[0]
+        before = value_at(times, table["vout"], start - 1e-9)
+        final = value_at(times, table["vout"], start + transfer - 5e-9)
+        if abs(final - before) < 0.1:
+            raise BadInput(f"settle: the read on {line} moved the output by under 100 mV")
+        errors.append(100 * abs(value_at(times, table["vout"], start + at) - final) / abs(final - before))
+        rest = value_at(times, table["vra"], start - 1e-9)
+        window = [v for t, v in zip(times, table["vra"]) if start <= t <= start + at]
+        kicks.append(1000 * max(abs(v - rest) for v in window))
+    return {"error_pct": max(errors), "vra_kick_mv": max(kicks)}
+
+
+def droop(folder):
+    table = read_table(Path(folder) / "droop.dat", ["time", "vout", "smp", "plbp", "plbn", "hold"])
+    times, threshold = table["time"], max(table["smp"]) / 2
+    reads = strobe_values(times, table["vout"], table["smp"], threshold)
+    if len(reads) != 2:
+        raise BadInput(f"droop: {len(reads)} reads, not 2")
+    start = table["hold"][0] + 5e-9
+    end = crossings(times, table["smp"], threshold)[-1] - 20e-9
+    plate = [value_at(times, table["plbp"], t) - value_at(times, table["plbn"], t) for t in (start, end)]
+    return {"droop_mv": 1000 * abs(reads[1] - reads[0]), "short_hold_mv": 1000 * reads[0],
+            "plate_b_drift_mv": 1000 * (plate[1] - plate[0])}
+
+
+def startup(folder, band=0.01, window=50e-9):
+    names = ["time", "vcm", "vra", "vcms", "vsr", "vocm", "isup", "clk", "ramp"]
+    table = read_table(Path(folder) / "startup.dat", names)
+    times = table["time"]
+    ramp = table["ramp"][0]
+    edges = [t for t in crossings(times, table["clk"], max(table["clk"]) / 2, falling=False) if t > ramp]
+    if len(edges) < 8:
+        raise BadInput("startup: fewer than eight clock edges after the ramp")
+
+    # supply current averaged over two clocks
+    def average(a, b):
+        points = [(t, v) for t, v in zip(times, table["isup"]) if a <= t <= b]
+        area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+        return area / (points[-1][0] - points[0][0])
+
+    series = {name: [value_at(times, table[name], t) for t in edges] for name in names[1:6]}
+    series["isup"] = [average(t - window, t) for t in edges]
+    last_out = ramp
+    for name, values in series.items():
+        final = sum(values[-4:]) / 4
+        for t, v in zip(edges, values):
+            if abs(v - final) > band * abs(final):
+                last_out = max(last_out, t)
+    if last_out >= edges[-4]:
+        raise BadInput("startup: still moving at the end of the record")
+    return {"ready_us": 1e6 * (last_out - ramp)}
+
+
+BENCHES = {"pedestal": pedestal, "ripple": ripple, "settle": settle, "droop": droop, "startup": startup}
+
+
+def main(argv):
+    args = list(argv[1:])
+    bench = args.pop(0) if args else None
+    expected = args.pop(0) if bench == "column" and args else None
+    if bench not in BENCHES and not (bench == "column" and expected):
+        print("usage: measure.py column EXPECTED [FOLDER] | measure.py BENCH [FOLDER]", file=sys.stderr)
+        return 2
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
+        return 1
+    try:
+        figures = column(folder, expected) if bench == "column" else BENCHES[bench](folder)
+    except BadInput as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,245 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+# WAVEFORMS
+def test_crossings_falls_and_rises():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 1.0, 0.0, 1.0]
+    assert measure.crossings(times, values, 0.5) == pytest.approx([2.5])
+    assert measure.crossings(times, values, 0.5, falling=False) == pytest.approx([0.5, 3.5])
+
+
+def test_strobe_samples_at_falling_edge_not_rising():
+    times = [i * 0.1 for i in range(101)]
+    ramp = [t * 2.0 for t in times]                       # 2 V per unit time
+    strobe = [1.0 if 2.0 <= t < 6.0 else 0.0 for t in times]
+    got = measure.strobe_values(times, ramp, strobe, 0.5)
+    assert got == pytest.approx([2 * 5.95], abs=1e-9)      # edge between 5.9 and 6.0
+
+
+def test_value_outside_record_fails():
+    with pytest.raises(measure.BadInput):
+        measure.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+# FIGURES
+def test_wrong_reads_counts_misses_and_missing():
+    assert measure.wrong_reads([100.0, 200.0, 300.0], [100.0, 216.0, 300.0], 15.0) == 1
+    assert measure.wrong_reads([100.0, 200.0], [100.0, 200.0, 300.0], 15.0) == 1
+    assert measure.wrong_reads([100.0, -200.0], [100.0, 200.0], 15.0) == 1
+
+
+def test_inl_of_a_line_is_zero_and_of_a_bow_is_its_height():
+    inputs = [-300.0 + 20.0 * i for i in range(31)]
+    assert measure.inl(inputs, [2 * x + 5 for x in inputs]) == pytest.approx(0.0, abs=1e-9)
+    bowed = [x + 4.0 * (1 - (x / 300.0) ** 2) for x in inputs]
+    # the best-fit line of a 4 mV parabola leaves about 2.7 mV at the ends
+    assert 2.0 < measure.inl(inputs, bowed) < 3.0
+
+
+def test_inl_catches_a_single_step():
+    inputs = [float(i) for i in range(10)]
+    outputs = list(inputs)
+    outputs[5] += 10.0
+    assert measure.inl(inputs, outputs) == pytest.approx(9.0, abs=0.05)
+    assert measure.inl(list(reversed(inputs)), list(reversed(outputs))) == pytest.approx(9.0, abs=0.05)
+
+
+def test_rms_spread_is_about_the_mean():
+    assert measure.rms_spread([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.0)
+    assert measure.rms_spread([10.0, 12.0]) == pytest.approx(1.0)
+    with pytest.raises(measure.BadInput):
+        measure.rms_spread([3.0])
+
+
+def test_fit_needs_levels():
+    with pytest.raises(measure.BadInput):
+        measure.best_fit([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+
+
+# FILES
+def write_column(folder, reads, levels, cells=None, step=1e-9, residual=0.0):
+    """A record with one strobe per read, holding vout at the level in volts, then a reset
+    that leaves residual volts. Cell 0's BP falls one step before cell 1's BP rises and two
+    before its WRN falls."""
+    lines = ["time vout smp raddr err rst bp0 wrn0 bp1 wrn1"]
+    t = 0.0
+    for index, level in enumerate(levels):
+        cell = cells[index] if cells else index
+        for strobe, rst, vout in ((0.0, 0.0, level), (1.2, 0.0, level), (1.2, 0.0, level), (0.0, 0.0, level),
+                                  (0.0, 1.2, residual * 1000), (0.0, 1.2, residual * 1000), (0.0, 0.0, residual * 1000)):
+            bp0 = 1.2 if t < 1.5 * step else 0.0
+            bp1 = 1.2 if t > 2.5 * step else 0.0
+            wrn1 = 0.0 if t > 3.5 * step else 1.2
+            lines.append(f"{t:.6e} {vout / 1000:.6e} {strobe} {cell} 0 {rst} {bp0} 0 {bp1} {wrn1}")
+            t += step
+    Path(folder, "column.dat").write_text("\n".join(lines) + "\n")
+    expected = Path(folder, "expected.txt")
+    rows = ["# read sample cell level_mv three_cell"]
+    rows += [f"{i} {i} {i} {level} 0" for i, level in enumerate(reads)]
+    expected.write_text("\n".join(rows) + "\n")
+    return expected
+
+
+def test_column_figures(tmp_path):
+    levels = [-300.0, -100.0, 100.0, 300.0]
+    expected = write_column(tmp_path, levels, levels)
+    figures = measure.column(tmp_path, expected)
+    assert figures["wrong_reads"] == 0 and figures["reads"] == 4
+    assert figures["inl_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["bp_to_next_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["reset_residual_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_column_reset_residual(tmp_path):
+    levels = [-300.0, -100.0, 100.0, 300.0]
+    expected = write_column(tmp_path, levels, levels, residual=0.0004)
+    assert measure.column(tmp_path, expected)["reset_residual_mv"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_column_counts_a_wrong_level_and_a_wrong_cell(tmp_path):
+    levels = [-300.0, -100.0, 100.0, 300.0]
+    expected = write_column(tmp_path, levels, [-300.0, -80.0, 100.0, 300.0], cells=[0, 1, 5, 3])
+    assert measure.column(tmp_path, expected)["wrong_reads"] == 2
+
+
+def test_column_missing_record_fails(tmp_path):
+    expected = write_column(tmp_path, [1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    Path(tmp_path, "column.dat").unlink()
+    with pytest.raises(measure.BadInput):
+        measure.column(tmp_path, expected)
+
+
+def test_column_garbled_record_fails(tmp_path):
+    expected = write_column(tmp_path, [1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    path = Path(tmp_path, "column.dat")
+    path.write_text(path.read_text().replace("1.2", "x.y", 1))
+    with pytest.raises(measure.BadInput):
+        measure.column(tmp_path, expected)
+    assert measure.main(["measure.py", "column", str(expected), str(tmp_path)]) == 1
+
+
+def test_delays_are_signed():
+    times = [float(i) for i in range(10)]
+    early = [1.0 if t < 3 else 0.0 for t in times]          # falls at 2.5
+    late = [1.0 if t >= 5 else 0.0 for t in times]          # rises at 4.5
+    assert measure.delays(times, early, late, 0.5) == pytest.approx([2.0])
+    assert measure.delays(times, late, early, 0.5, start_falling=False, stop_falling=True) == pytest.approx([-2.0])
+
+
+# OTHER BENCHES
+def write_table(path, names, rows):
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def strobe_rows(levels_mv, cells, step=1e-9):
+    """One strobe a read: vout holds the level while the strobe is high and falls."""
+    rows, t = [], 0.0
+    for level, cell in zip(levels_mv, cells):
+        for strobe in (0.0, 1.2, 1.2, 0.0):
+            rows.append((t, level / 1000, strobe, cell, 0.0))
+            t += step
+    return rows
+
+
+READ_NAMES = ["time", "vout", "smp", "raddr", "err"]
+
+
+def test_pedestal_rms_over_cells(tmp_path):
+    levels = [1.0 if cell % 2 else -1.0 for cell in range(32)] + [50.0]      # cell 0 read twice
+    write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(levels, list(range(32)) + [0]))
+    figures = measure.pedestal(tmp_path)
+    assert figures["rms_mv"] == pytest.approx(1.0)
+    assert figures["mean_mv"] == pytest.approx(0.0)
+
+
+def test_pedestal_needs_every_cell(tmp_path):
+    write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows([0.0] * 31, list(range(31))))
+    with pytest.raises(measure.BadInput):
+        measure.pedestal(tmp_path)
+
+
+def test_ripple_takes_the_worst_phase_in_either_order(tmp_path):
+    clean = [300.0, -100.0, 100.0, -300.0]
+    shifts = [[0.2, 0, 0, 0], [0, -0.9, 0, 0], [0, 0, 0.4, 0], [0, 0, 0, 0.1]]
+    for order in (shifts, list(reversed(shifts))):
+        write_table(tmp_path / "ripple0.dat", READ_NAMES, strobe_rows(clean, range(4)))
+        for run, shift in enumerate(order, start=1):
+            levels = [c + s for c, s in zip(clean, shift)]
+            write_table(tmp_path / f"ripple{run}.dat", READ_NAMES, strobe_rows(levels, range(4)))
+        assert measure.ripple(tmp_path)["error_mv"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_ripple_missing_phase_fails(tmp_path):
+    write_table(tmp_path / "ripple0.dat", READ_NAMES, strobe_rows([1.0] * 4, range(4)))
+    with pytest.raises(measure.BadInput):
+        measure.ripple(tmp_path)
+
+
+def settle_rows(tau, final=0.3, start=10e-9, step=0.1e-9, stop=250e-9):
+    """First-order transfer on rd0, then a mirror one on rd1 after it."""
+    rows, t = [], 0.0
+    second = start + 230e-9
+    while t < second + stop:
+        rd0 = 1.2 if start <= t < start + 200e-9 else 0.0
+        rd1 = 1.2 if second <= t < second + 200e-9 else 0.0
+        if t < start:
+            vout = 0.0
+        elif t < second:
+            vout = final * (1 - math.exp(-(t - start) / tau))
+        else:
+            vout = -final * (1 - math.exp(-(t - second) / tau))
+        rows.append((t, vout, rd0, rd1, 0.45, 0.05))
+        t += step
+    return rows
+
+
+def test_settle_error_of_a_first_order_step(tmp_path):
+    names = ["time", "vout", "rd0", "rd1", "vra", "sumcm"]
+    write_table(tmp_path / "settle.dat", names, settle_rows(tau=4e-9))
+    # exp(-20/4) = 0.67%, against a final value within exp(-195/4) of the step
+    assert measure.settle(tmp_path)["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
+    write_table(tmp_path / "settle.dat", names, settle_rows(tau=2e-9))
+    assert measure.settle(tmp_path)["error_pct"] == pytest.approx(100 * math.exp(-10), rel=0.05)
+
+
+def test_droop_compares_long_with_short_hold(tmp_path):
+    names = ["time", "vout", "smp", "plbp", "plbn", "hold"]
+    rows, t = [], 0.0
+    for level in (0.300, 0.2985):
+        for strobe in (0.0, 1.2, 1.2, 0.0):
+            rows.append((t, level, strobe, 0.30, 0.30, 2e-9))
+            t += 10e-9
+    write_table(tmp_path / "droop.dat", names, rows)
+    assert measure.droop(tmp_path)["droop_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_droop_garbled_fails(tmp_path):
+    (tmp_path / "droop.dat").write_text("time vout smp plbp plbn hold\n0 1 2\n")
+    with pytest.raises(measure.BadInput):
+        measure.droop(tmp_path)
+
+
+def test_startup_ready_time(tmp_path):
+    names = ["time", "vcm", "vra", "vcms", "vsr", "vocm", "isup", "clk", "ramp"]
+    rows, t, step = [], 0.0, 1e-9
+    while t < 3e-6:
+        settled = t > 1.3e-6                 # every signal final 0.3 us after the ramp
+        clk = 1.2 if (t % 25e-9) < 12.5e-9 else 0.0
+        v = 1.0 if settled else 0.5
+        rows.append((t, 0.55 * v, 0.45 * v, 0.3 * v, 0.05 * v, 0.55 * v, 1e-3 * v, clk, 1e-6))
+        t += step
+    write_table(tmp_path / "startup.dat", names, rows)
+    # the last clock edge before 1.3 us is at 1.275 us; the averaged current lags one window
+    assert measure.startup(tmp_path)["ready_us"] == pytest.approx(0.325, abs=0.03)
+
+
+def test_missing_folder_fails():
+    assert measure.main(["measure.py", "pedestal", "/nonexistent/folder"]) == 1
