@@ -37,9 +37,9 @@ XMB PLATEB BP VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 XMRA PLATEA RD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRB PLATEB RD VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC PLATEB PLATEA cap_cmim w=16.27u l=16.27u
-* estimated plate parasitics
-CPA PLATEA VSS 40f
-CPB PLATEB VSS 10f
+* estimated plate parasitics, 40 fF and 10 fF
+XCPA PLATEA VSS cap_cmim w=5.1u l=5.1u
+XCPB PLATEB VSS cap_cmim w=2.5u l=2.5u
 .ends bench_cell
 
 XP1 WBP WR1 WRN1 BP1 0 VCMS VRA VSR AP1 BP1P VSS bench_cell

@@ -5,21 +5,22 @@ KURSA column: 32-level pattern written and read back in 1-cell and 3-cell modes
 
 * SUPPLY
 VSUP vsup 0 {vdd}
-RSUP vsup vdd 0.5
+RSUP vsup avdd 0.5
 
 * CLOCK
 VCK clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 
 * CMFB START
-* The loop starts 0.2 V off, as after a long wait for a trigger with its capacitors leaking
-.ic v(xcol.cmc)=0.2
+* The control node starts 0.2 V below the replica level (VCMB, 0.365 V at tt), as after a long
+* wait for a trigger with the CMFB capacitors leaking
+.ic v(xcol.cmc)=0.165
 .csparam supply={vdd}
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(ra0) v(ra1) v(ra2) v(ra3) v(ra4) v(error) i(vsup)
 save v(xcol.bp0) v(xcol.wrn0) v(xcol.bp1) v(xcol.wrn1) v(xcol.rst)
-tran 0.2n $&t_stop
+tran 0.5n $&t_stop
 let vout = v(outp) - v(outn)
 let raddr = (v(ra0) + 2*v(ra1) + 4*v(ra2) + 8*v(ra3) + 16*v(ra4)) / supply
 let smp = v(smp)

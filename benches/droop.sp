@@ -4,12 +4,17 @@ KURSA column: +300 mV held 1 us with the write bus at -300 mV, against one clock
 
 * SUPPLY
 VSUP vsup 0 {vdd}
-RSUP vsup vdd 0.5
+RSUP vsup avdd 0.5
+
+* SETTLED START
+* The CMFB's control node has no DC path, so the benches start it at the replica level
+* (VCMB, 0.365 V at tt) with the outputs at VOCM, as after many refresh periods.
+.ic v(xcol.cmc)=0.365 v(outp)=0.55 v(outn)=0.55
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.xarr.xc1.plbp) v(xcol.xarr.xc1.plbn) v(xcol.xarr.xc1.plap) v(xcol.xarr.xc1.plan)
-tran 0.2n $&t_stop
+tran 0.5n $&t_stop
 let vout = v(outp) - v(outn)
 let smp = v(smp)
 let hold = 0 * vout + t_hold

@@ -8,7 +8,7 @@ XCOL inp inn outp outn smp iref clk clkl xfer valid
 + wseln16 wseln17 wseln18 wseln19 wseln20 wseln21 wseln22 wseln23 wseln24 wseln25 wseln26 wseln27 wseln28 wseln29 wseln30 wseln31
 + rseln0 rseln1 rseln2 rseln3 rseln4 rseln5 rseln6 rseln7 rseln8 rseln9 rseln10 rseln11 rseln12 rseln13 rseln14 rseln15
 + rseln16 rseln17 rseln18 rseln19 rseln20 rseln21 rseln22 rseln23 rseln24 rseln25 rseln26 rseln27 rseln28 rseln29 rseln30 rseln31
-+ vdd 0 kursa_column
++ avdd 0 kursa_column
 
 * SHAPER MODEL
 * Output impedance of the shaper; its levels come from the pattern
@@ -19,5 +19,5 @@ RSHN shp_n inn 1k
 RCK clk_src clk 50
 
 * REFERENCE CURRENT
-IREF vdd iref 10u
-RREF vdd iref 10meg
+IREF avdd iref 10u
+RREF avdd iref 10meg

@@ -51,10 +51,10 @@ def shaper_sources(value, first_sample_edge, last):
 # COLUMN: THE LOGIC RUNS THE PIPELINE
 # Sample k is stamped at the logic's clock edge k (the first with rst_n high is 0) and taken
 # at CLK edge k + 1. 1-cell triggers take the even samples 0..30; 3-cell triggers then take
-# three samples every six clocks. With latency 8 and a short queue no cell is ever skipped,
+# three samples every six clocks. With latency 2 and a short queue no cell is ever skipped,
 # so sample k sits in cell k mod 32, and the second pass writes into cells last read (even)
 # or last written by an unread sample (odd).
-LATENCY = 8
+LATENCY = 2
 ONE_CELL = [2 * j for j in range(16)]
 THREE_CELL = [32 + 6 * j for j in range(6)]
 
@@ -138,18 +138,7 @@ def logic_run(outdir, name, value, triggers, latency, reads, tail=10):
 
 def column(outdir):
     triggers = [(s + LATENCY, False) for s in ONE_CELL] + [(s + LATENCY, True) for s in THREE_CELL]
-    logic_run(outdir, "column", column_levels(), triggers, LATENCY, column_reads())
-
-
-# PEDESTAL: ZERO INTO EVERY CELL
-# 3-cell triggers about every six clocks, the pace of the reads, so the queue never fills. The first
-# pass reads cells 0-2, 6-8 ... 30-32, the second pass cells 3-5, 9-11 ... 27-29: every cell, cell 0 twice.
-def pedestal(outdir):
-    firsts = [6 * j for j in range(6)] + [35 + 6 * j for j in range(5)]
-    value = {k: 0.0 for k in range(max(firsts) + 3 + 2)}
-    triggers = [(first + LATENCY, True) for first in firsts]
-    reads = [(first + i, True) for first in firsts for i in range(3)]
-    logic_run(outdir, "pedestal", value, triggers, LATENCY, reads)
+    logic_run(outdir, "column", column_levels(), triggers, LATENCY, column_reads(), tail=8)
 
 
 # DIRECT SEQUENCES: THE BENCH PLAYS THE LOGIC
@@ -203,11 +192,11 @@ def xfer_toggle(stop):
     return f"VXFER xfer 0 pwl({pwl(points)})"
 
 
-def clock(stop, pause_from=None, pause_until=None):
-    """40 MHz CLK, optionally held low over a pause."""
+def clock(stop, pauses=()):
+    """40 MHz CLK, held low over each (from, until) pause."""
     points, m = [(0.0, 0)], 0
     while rise(m) < stop:
-        if pause_from is None or not (pause_from <= rise(m) < pause_until):
+        if not any(start <= rise(m) < end for start, end in pauses):
             points += [(rise(m), 0), (rise(m) + DIGITAL_EDGE, "{vdd}"),
                        (rise(m) + PERIOD / 2, "{vdd}"), (rise(m) + PERIOD / 2 + DIGITAL_EDGE, 0)]
         m += 1
@@ -223,20 +212,34 @@ RIPPLE_LEVELS = [300.0, -100.0, 100.0, -300.0]
 def ripple(outdir):
     sequence = Sequence()
     value = {0: 0.0}
-    last_write = 14
+    last_write = 9
     for m in range(1, last_write + 1):
         sequence.write(m, m)                      # cell m sampled at CLK edge m + 1
         value[m] = RIPPLE_LEVELS[m - 1] if m <= len(RIPPLE_LEVELS) else 0.0
     for index in range(len(RIPPLE_LEVELS)):
-        sequence.read(index + 1, 6 + 2 * index)   # transfers start on even periods
-    stop = rise(6 + 2 * len(RIPPLE_LEVELS)) + 5.0
+        sequence.read(index + 1, 2 + 2 * index)   # transfers start on even periods
+    stop = rise(2 + 2 * len(RIPPLE_LEVELS)) + 5.0
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop), xfer_toggle(stop),
              *shaper_sources(value, 1, last_write), *sequence.sources()]
     write_include(outdir, "ripple", lines)
 
 
+# PEDESTAL: ZERO INTO EVERY CELL, EACH READ AS SOON AS THE READ RATE ALLOWS
+# Cell c is written in period c + 1 and read in the transfer that starts in period 2c + 2.
+def pedestal(outdir):
+    sequence = Sequence()
+    for cell in range(CELLS):
+        sequence.write(cell, cell + 1)
+        sequence.read(cell, 2 * cell + 2)
+    stop = rise(2 * CELLS + 2) + 5.0
+    lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop), xfer_toggle(stop),
+             "VSHP shp_p 0 0.2", "VSHN shp_n 0 0.2", *sequence.sources()]
+    write_include(outdir, "pedestal", lines)
+
+
 # SETTLE: FULL-SCALE READS WITH A 200 NS TRANSFER
-# The clock stops during each long transfer, so no phase interrupts it.
+# Each transfer starts at a falling clock edge, so the drivers' phases order RST and RD as in
+# every read, and the clock then stays low until the transfer ends, so no phase interrupts it.
 SETTLE_TRANSFER = 200.0
 
 
@@ -244,21 +247,21 @@ def settle(outdir):
     sequence = Sequence()
     sequence.write(0, 1)                          # +300 mV, sampled at CLK edge 2
     sequence.write(1, 2)                          # -300 mV, sampled at CLK edge 3
-    first = rise(3) + PERIOD / 2 + LOGIC_DELAY + PERIOD      # a reset period, then the transfer
-    second = first + SETTLE_TRANSFER + PERIOD
-    sequence._set("RSELN0", first, first + SETTLE_TRANSFER, 0, "{vdd}")
-    sequence._set("RSELN1", second, second + SETTLE_TRANSFER, 0, "{vdd}")
-    xfer = [(0.0, 0)]
-    for start in (first, second):
-        xfer += [(start, 0), (start + DIGITAL_EDGE, "{vdd}"), (start + SETTLE_TRANSFER, "{vdd}"),
-                 (start + SETTLE_TRANSFER + DIGITAL_EDGE, 0)]
-    stop = second + SETTLE_TRANSFER + 10.0
+    periods = round(SETTLE_TRANSFER / PERIOD)
+    xfer, pauses, starts = [(0.0, 0)], [], []
+    m = 4
+    for cell in (0, 1):
+        start = rise(m) + PERIOD / 2 + LOGIC_DELAY
+        end = start + SETTLE_TRANSFER
+        sequence._set(f"RSELN{cell}", start, end, 0, "{vdd}")
+        xfer += [(start, 0), (start + DIGITAL_EDGE, "{vdd}"), (end + 1.0, "{vdd}"), (end + 1.0 + DIGITAL_EDGE, 0)]
+        pauses.append((rise(m + 1), rise(m + 1 + periods)))
+        starts.append(start)
+        m += periods + 2                          # a reset period between the transfers
+    stop = starts[-1] + SETTLE_TRANSFER + 10.0
     value = {0: 0.0, 1: 300.0, 2: -300.0, 3: 0.0}
-    lines = [f".csparam t_stop={stop * 1e-9:.4g}",
-             f".csparam t_first={first * 1e-9:.4g} t_second={second * 1e-9:.4g}",
-             clock(stop, pause_from=rise(4), pause_until=stop),
-             *shaper_sources(value, 1, 3), f"VXFER xfer 0 pwl({pwl(xfer)})",
-             *sequence.sources()]
+    lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop, pauses),
+             *shaper_sources(value, 1, 3), f"VXFER xfer 0 pwl({pwl(xfer)})", *sequence.sources()]
     write_include(outdir, "settle", lines)
 
 
@@ -292,7 +295,7 @@ def droop(outdir):
 
 # STARTUP: SUPPLY RAMP WITH THE CLOCK RUNNING AND NO CELL SELECTED
 RAMP = 1000.0
-AFTER_RAMP = 2200.0
+AFTER_RAMP = 1000.0
 
 
 def startup(outdir):

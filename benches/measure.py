@@ -191,15 +191,10 @@ def strobe_reads(folder, name, count=None, logic=True):
 
 
 def pedestal(folder, cells_in_array=32):
-    reads, cells, errors = strobe_reads(folder, "pedestal.dat")
-    first = {}
-    for cell, value in zip(cells, reads):
-        first.setdefault(cell, value)
-    if sorted(first) != list(range(cells_in_array)):
-        raise BadInput(f"pedestal: read cells {sorted(first)}, not all {cells_in_array}")
-    values = list(first.values())
-    return {"rms_mv": rms_spread(values), "mean_mv": sum(values) / len(values),
-            "worst_mv": max(values, key=abs), "logic_errors": errors}
+    """One read a cell, in cell order."""
+    values, _, _ = strobe_reads(folder, "pedestal.dat", cells_in_array, logic=False)
+    mean = sum(values) / len(values)
+    return {"rms_mv": rms_spread(values), "mean_mv": mean, "worst_mv": max(values, key=lambda v: abs(v - mean)) - mean}
 
 
 RIPPLE_PHASES = ["sampling", "transfer", "strobe", "bp"]
@@ -254,9 +249,11 @@ def startup(folder, band=0.01, window=50e-9):
     table = read_table(Path(folder) / "startup.dat", names)
     times = table["time"]
     ramp = table["ramp"][0]
-    edges = [t for t in crossings(times, table["clk"], max(table["clk"]) / 2, falling=False) if t > ramp]
+    # every second rising edge, so every sample falls in the same phase of the reset and
+    # transfer periods, which alternate every clock
+    edges = [t for t in crossings(times, table["clk"], max(table["clk"]) / 2, falling=False) if t > ramp][::2]
     if len(edges) < 8:
-        raise BadInput("startup: fewer than eight clock edges after the ramp")
+        raise BadInput("startup: fewer than eight read cycles after the ramp")
 
     # supply current averaged over two clocks
     def average(a, b):

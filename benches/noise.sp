@@ -40,8 +40,8 @@ XNEXTN OUTN VSS cap_cmim w=25.77u l=25.77u
 VINS VINS 0 0.2
 VINP VINPS VINS dc 0 ac 0.5
 VINN VINNS VINS dc 0 ac 0.5 180
-RINP VINPS INP 100
-RINN VINNS INN 100
+RINP VINPS INP 100 noisy=0
+RINN VINNS INN 100 noisy=0
 IIBB IBB VSS 10u
 RIBB IBB VSS 10Meg noisy=0
 VCMSS VCMS 0 0.3

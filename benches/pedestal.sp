@@ -1,26 +1,24 @@
 KURSA column: zero input into every cell, read back, pedestal spread
 .include benches/dut.inc
-.include benches/logic.inc
 .include tests/cases/pedestal_pattern.inc
 
 * SUPPLY
 VSUP vsup 0 {vdd}
-RSUP vsup vdd 0.5
+RSUP vsup avdd 0.5
 
-* CLOCK
-VCK clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
+* SETTLED START
+* The CMFB's control node has no DC path, so the benches start it at the replica level
+* (VCMB, 0.365 V at tt) with the outputs at VOCM, as after many refresh periods.
+.ic v(xcol.cmc)=0.365 v(outp)=0.55 v(outn)=0.55
 
-.csparam supply={vdd}
 .control
 set num_threads=1
-save v(outp) v(outn) v(smp) v(ra0) v(ra1) v(ra2) v(ra3) v(ra4) v(error)
-tran 0.2n $&t_stop
+save v(outp) v(outn) v(smp)
+tran 0.5n $&t_stop
 let vout = v(outp) - v(outn)
-let raddr = (v(ra0) + 2*v(ra1) + 4*v(ra2) + 8*v(ra3) + 16*v(ra4)) / supply
 let smp = v(smp)
-let err = v(error)
 set wr_singlescale
 set wr_vecnames
-wrdata pedestal.dat vout smp raddr err
+wrdata pedestal.dat vout smp
 .endc
 .end

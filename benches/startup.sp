@@ -4,12 +4,12 @@ KURSA column: 1 us supply ramp with the clock running
 
 * SUPPLY
 VSUP vsup 0 pwl(0 0 1u {vdd})
-RSUP vsup vdd 0.5
+RSUP vsup avdd 0.5
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcol.vra) v(xcol.vcms) v(xcol.vsr) v(xcol.vocm) i(vsup) v(clk)
-tran 0.2n $&t_stop
+tran 0.5n $&t_stop
 let vcm = (v(outp) + v(outn)) / 2
 let vra = v(xcol.vra)
 let vcms = v(xcol.vcms)

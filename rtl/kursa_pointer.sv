@@ -1,6 +1,6 @@
 // Write pointer, trigger queue and read sequencer of the KURSA pipeline column.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module kursa_pointer #(
     // A 3-cell read takes 6 clocks, so four queued triggers drain in 24 clocks

@@ -1,6 +1,10 @@
 // Top of kursa_pointer for ngspice d_cosim on Icarus.
 
-`timescale 1ps / 1ps
+`timescale 100ps / 100ps
+
+// The shim reports an error whenever ngspice backs up by more than one time unit after a
+// rejected step, which it does by a few ps. A 100 ps unit keeps those back-ups silent and
+// still places every output well inside the drivers' blanking windows.
 
 // The ivlng shim maps each port onto the SPICE vectors from its leftmost bit,
 // so the ranges ascend and SPICE bit k of a port is index k here. No port may

@@ -20,15 +20,17 @@ XPB PB PB VDD VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   
 * LEVELS
 XVRA VRA PB VDD VSS kursa_bias_follower rlen=329.95u w2=0.5u cside=85.5u rzlen=384u wb=13u  ; 85 kOhm at 5 uA, 11 pF
 XVCMS VCMS PB VDD VSS kursa_bias_follower rlen=204.1u w2=0.5u cside=52u rzlen=192u wb=17u   ; 4 pF
-XVSR VSR PB VDD VSS kursa_bias_follower rlen=15.75u w2=4u cside=52u rzlen=192u wb=19u      ; XN2 in triode at 0.05 V, so wider
-XPO VOCM PB VDD VDD sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u          ; 5 uA
-XROCM VOCM VSS VSS rppd w=1u l=407.4u                                                   ; 105 kOhm
-XCOCM VOCM VSS cap_cmim w=36.5u l=36.5u                                                 ; 2 pF
+XVSR VSR PB VDD VSS kursa_bias_follower rlen=32u w2=4u cside=52u rzlen=192u wb=19u      ; 0.07 V: zero common-mode step at tt; XN2 in triode, so wider
+XVOCM VOCM PB VDD VSS kursa_bias_follower rlen=432u w2=0.5u cside=52u rzlen=192u wb=17u    ; 4 pF; the CMFB refresh draws on it every 50 ns
 
 * VRA SOURCE CURRENT
 * An extra 10 uA into VRA raises the shunt current, so VRA recovers as fast from a
 * kick down as from a kick up.
 XPE VRA PB VDD VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* WIRE LOADS
+XCWB IBUF VSS cap_cmim w=4.42u l=4.42u                                                 ; 30 fF to the buffer
+XCWA IAMP VSS cap_cmim w=4.42u l=4.42u                                                 ; 30 fF to the amplifier
 .ends kursa_bias
 
 * LEVEL FOLLOWER

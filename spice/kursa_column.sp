@@ -1,3 +1,5 @@
+* The supply is AVDD because ngspice's parameter substitution turns a node named vdd,
+* the corner's supply parameter, into a new node on instance lines of about 100 nodes.
 .subckt kursa_column INP INN OUTP OUTN SMP IREF CLK CLKL XFER VALID
 + WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7 WSEL8 WSEL9 WSEL10 WSEL11 WSEL12 WSEL13 WSEL14 WSEL15
 + WSEL16 WSEL17 WSEL18 WSEL19 WSEL20 WSEL21 WSEL22 WSEL23 WSEL24 WSEL25 WSEL26 WSEL27 WSEL28 WSEL29 WSEL30 WSEL31
@@ -5,10 +7,10 @@
 + WSELN16 WSELN17 WSELN18 WSELN19 WSELN20 WSELN21 WSELN22 WSELN23 WSELN24 WSELN25 WSELN26 WSELN27 WSELN28 WSELN29 WSELN30 WSELN31
 + RSELN0 RSELN1 RSELN2 RSELN3 RSELN4 RSELN5 RSELN6 RSELN7 RSELN8 RSELN9 RSELN10 RSELN11 RSELN12 RSELN13 RSELN14 RSELN15
 + RSELN16 RSELN17 RSELN18 RSELN19 RSELN20 RSELN21 RSELN22 RSELN23 RSELN24 RSELN25 RSELN26 RSELN27 RSELN28 RSELN29 RSELN30 RSELN31
-+ VDD VSS
++ AVDD VSS
 
 * WRITE PATH
-XBUF INP INN WBP WBN IBBUF VDD VSS kursa_buffer
+XBUF INP INN WBP WBN IBBUF AVDD VSS kursa_buffer
 
 * CELLS
 XARR WBP WBN SUMP SUMN VCMS VRA
@@ -20,7 +22,7 @@ XARR WBP WBN SUMP SUMN VCMS VRA
 + WRN16 WRN17 WRN18 WRN19 WRN20 WRN21 WRN22 WRN23 WRN24 WRN25 WRN26 WRN27 WRN28 WRN29 WRN30 WRN31
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + RD16 RD17 RD18 RD19 RD20 RD21 RD22 RD23 RD24 RD25 RD26 RD27 RD28 RD29 RD30 RD31
-+ VDD VSS kursa_array
++ AVDD VSS kursa_array
 
 * GATE-LINE DRIVERS
 XDRV CLK XFER VALID
@@ -39,16 +41,16 @@ XDRV CLK XFER VALID
 + WRN16 WRN17 WRN18 WRN19 WRN20 WRN21 WRN22 WRN23 WRN24 WRN25 WRN26 WRN27 WRN28 WRN29 WRN30 WRN31
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + RD16 RD17 RD18 RD19 RD20 RD21 RD22 RD23 RD24 RD25 RD26 RD27 RD28 RD29 RD30 RD31
-+ RST RSTB SMP VDD VSS kursa_drivers
++ RST RSTB SMP AVDD VSS kursa_drivers
 
 * CHARGE AMPLIFIER
 * Plate B of the P side lands on SUMP, whose feedback capacitor faces OUTN, so the outputs are
 * named here for a positive gain from INP - INN to OUTP - OUTN.
-XAMP SUMP SUMN OUTN OUTP RST RSTB CMC VCMB IBAMP VSR VDD VSS kursa_amp
-XCMFB OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS kursa_cmfb
+XAMP SUMP SUMN OUTN OUTP RST RSTB CMC VCMB IBAMP VSR AVDD VSS kursa_amp
+XCMFB OUTP OUTN CMC VOCM VCMB RST RSTB AVDD VSS kursa_cmfb
 
 * BIAS
-XBIAS IREF IBBUF IBAMP VCMS VRA VSR VOCM VDD VSS kursa_bias
+XBIAS IREF IBBUF IBAMP VCMS VRA VSR VOCM AVDD VSS kursa_bias
 
 * NEXT STAGE
 * Its sampling capacitors, 1 pF a side

@@ -14,19 +14,14 @@ XIN1 CLK CKB VDD VSS kursa_drivers_inv wn=1u wp=2u
 XIN2 CKB D02 VDD VSS kursa_drivers_inv wn=1u wp=2u
 
 * DELAY LINE
-* Stage delay is set by the cap_cmim load, about 0.26 to 0.38 ns per stage at tt.
-XS1 D02 S1 VDD VSS kursa_drivers_stage side=3.9u
-XS2 S1 S2 VDD VSS kursa_drivers_stage side=3.9u
-XS3 S2 ND12 VDD VSS kursa_drivers_stage side=3.9u
-XS4 ND12 S4 VDD VSS kursa_drivers_stage side=3.15u
-XS5 S4 S5 VDD VSS kursa_drivers_stage side=3.15u
-XS6 S5 S6 VDD VSS kursa_drivers_stage side=3.15u
-XS7 S6 ND25 VDD VSS kursa_drivers_stage side=3.15u
-XS8 ND25 S8 VDD VSS kursa_drivers_stage side=3.35u
-XS9 S8 S9 VDD VSS kursa_drivers_stage side=3.35u
-XS10 S9 S10 VDD VSS kursa_drivers_stage side=3.35u
-XS11 S10 ND40 VDD VSS kursa_drivers_stage side=3.35u
-XS12 ND40 D45 VDD VSS kursa_drivers_stage side=1u
+* Six stages of 0.45 to 1 ns each at tt, so a clock edge sets off few events. L is
+* 0.3 um because with 0.4 um stages the operating point failed to converge at ss_cold.
+XS1 D02 ND12 VDD VSS kursa_drivers_stage side=10.8u
+XS2 ND12 S2 VDD VSS kursa_drivers_stage side=5.9u
+XS3 S2 ND25 VDD VSS kursa_drivers_stage side=5.9u
+XS4 ND25 S4 VDD VSS kursa_drivers_stage side=6.6u
+XS5 S4 ND40 VDD VSS kursa_drivers_stage side=6.6u
+XS6 ND40 D45 VDD VSS kursa_drivers_stage side=2.74u
 
 * PHASES
 XPBX D02 ND40 PBX VDD VSS kursa_drivers_nand wn=2u wp=2u
@@ -88,8 +83,8 @@ XCWPR PRN VSS cap_cmim w=8u l=8u
 * ONE CELL LINE
 .subckt kursa_drivers_line WSEL WSELN RSELN PBN PW PRN BP WRN WR RD VDD VSS
 XBP WSELN PBN BP VDD VSS kursa_drivers_nor wn=1u wp=4u       ; 40 fF line, 2.2 kOhm pull-up
-XWRN WSEL PW WRN VDD VSS kursa_drivers_nand wn=3.5u wp=4.5u ; 100 fF with the WR input, 1 kOhm pull-up
-XWR WRN WR VDD VSS kursa_drivers_inv wn=1.8u wp=3.6u        ; 80 fF line
+XWRN WSEL PW WRN VDD VSS kursa_drivers_nand wn=3.5u wp=4.5u ; 110 fF with the WR input, 1 kOhm pull-up
+XWR WRN WR VDD VSS kursa_drivers_inv wn=1.8u wp=3.6u        ; 65 fF line
 XRD RSELN PRN RD VDD VSS kursa_drivers_nor wn=1.2u wp=5u    ; 55 fF line, 1.8 kOhm pull-up
 .ends kursa_drivers_line
 

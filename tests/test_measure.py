@@ -153,11 +153,18 @@ READ_NAMES = ["time", "vout", "smp", "raddr", "err"]
 
 
 def test_pedestal_rms_over_cells(tmp_path):
-    levels = [1.0 if cell % 2 else -1.0 for cell in range(32)] + [50.0]      # cell 0 read twice
-    write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(levels, list(range(32)) + [0]))
+    levels = [5.0 + (1.0 if cell % 2 else -1.0) for cell in range(32)]
+    write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(levels, range(32)))
     figures = measure.pedestal(tmp_path)
     assert figures["rms_mv"] == pytest.approx(1.0)
-    assert figures["mean_mv"] == pytest.approx(0.0)
+    assert figures["mean_mv"] == pytest.approx(5.0)
+
+
+def test_pedestal_worst_cell_in_either_order(tmp_path):
+    levels = [0.0] * 30 + [3.0, -2.0]
+    for order in (levels, list(reversed(levels))):
+        write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(order, range(32)))
+        assert measure.pedestal(tmp_path)["worst_mv"] == pytest.approx(3.0 - 1.0 / 32)
 
 
 def test_pedestal_needs_every_cell(tmp_path):
@@ -234,11 +241,13 @@ def test_startup_ready_time(tmp_path):
         settled = t > 1.3e-6                 # every signal final 0.3 us after the ramp
         clk = 1.2 if (t % 25e-9) < 12.5e-9 else 0.0
         v = 1.0 if settled else 0.5
+        v *= 1.02 if (t % 50e-9) < 25e-9 else 0.98      # reset and transfer periods differ
         rows.append((t, 0.55 * v, 0.45 * v, 0.3 * v, 0.05 * v, 0.55 * v, 1e-3 * v, clk, 1e-6))
         t += step
     write_table(tmp_path / "startup.dat", names, rows)
-    # the last clock edge before 1.3 us is at 1.275 us; the averaged current lags one window
-    assert measure.startup(tmp_path)["ready_us"] == pytest.approx(0.325, abs=0.03)
+    # every second clock edge, so the last one before 1.3 us is at 1.25 us; the averaged
+    # current lags one 50 ns window
+    assert measure.startup(tmp_path)["ready_us"] == pytest.approx(0.3, abs=0.03)
 
 
 def test_missing_folder_fails():

@@ -1,0 +1,116 @@
+# KURSA
+
+KURSA is a fully differential 40 MS/s analog pipeline column for a silicon-strip readout
+chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, 1.2 V). A pair of PMOS source followers writes
+the shaper output into 32 differential cells of 400 fF with bottom-plate sampling. On a
+trigger, one cell or three consecutive cells are read at 20 MHz through a folded-cascode
+charge amplifier onto 400 fF feedback capacitors, which drives the next stage's 1 pF per
+side directly.
+
+Each cell stores its sample differentially. In each cell and on each side, an NMOS switch
+(BP) ties plate B, the plate facing the amplifier, to VCMS and opens first, so the sampling
+instant and its charge injection do not depend on the signal. The PMOS write switch (WR)
+opens about 1 ns later, and a half-size dummy on plate A takes back its channel charge. Both
+sides share one BP, WR and RD line, so injection and supply noise stay common mode.
+
+```
+ shaper     kursa_buffer        kursa_array: 32 cells, P side shown           kursa_amp
+ INP ─1k─► PMOS follower ─► WBP ─[MW]─ A ═|400f|═ B ─[MRB]─► SUMP ─► folded cascode ─► OUTP ─► 1 pF
+ INN ─1k─► (body = source)  WBN        │   [dummy]   │              Cf 400 fF, reset    OUTN ─► 1 pF
+                                      [MRA]         [MB]                  ▲
+                                       │             │              kursa_cmfb
+                                      VRA           VCMS
+ IREF ─► kursa_bias ─► IBUF, IAMP, VCMS, VRA, VSR, VOCM
+ CLK ─► kursa_drivers ─► CLKL ─► kursa_pointer (SystemVerilog) ─► selects ─► kursa_drivers ─► BP, WR, WRN, RD, RST, SMP
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45 with
+d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`):
+
+| Command | What it does |
+|---|---|
+| `make column` | builds the logic and the bench inputs, then runs the column bench at the typical corner |
+| `make test` | installs pytest if it is missing, runs the project's own tests, then `signoff run signoff/kursa.toml` |
+
+`make test` is what `.ci/run` calls.
+
+The project needs the sign-off command `signoff`, which is installed on the machine and
+tested on its own (`signoff help`). It runs the benches at the corners of the locked limits
+file and holds each figure to the specification. The last line of its output is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of
+open items in `signoff/pending`.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| kursa_buffer | spice/kursa_buffer.sp | INP INN WBP WBN IB VDD VSS |
+| kursa_array | spice/kursa_array.sp | WBP WBN SUMP SUMN VCMS VRA BP0-31 WR0-31 WRN0-31 RD0-31 VDD VSS |
+| kursa_drivers | spice/kursa_drivers.sp | CLK XFER VALID WSEL0-31 WSELN0-31 RSELN0-31 CLKL BP0-31 WR0-31 WRN0-31 RD0-31 RST RSTB SMP VDD VSS |
+| kursa_amp | spice/kursa_amp.sp | SUMP SUMN OUTP OUTN RST RSTB CMC VCMB IB VSR VDD VSS |
+| kursa_cmfb | spice/kursa_cmfb.sp | OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS |
+| kursa_bias | spice/kursa_bias.sp | IREF IBUF IAMP VCMS VRA VSR VOCM VDD VSS |
+| kursa_column | spice/kursa_column.sp | INP INN OUTP OUTN SMP IREF CLK CLKL XFER VALID WSEL0-31 WSELN0-31 RSELN0-31 AVDD VSS |
+| kursa_pointer | rtl/kursa_pointer.sv | clk rst_n trigger latency[4:0] three_cell wsel[31:0] wsel_n[31:0] rsel_n[31:0] xfer valid error read_address[4:0] |
+
+Ports that differ from the plan, and why:
+
+| Port | Change | Reason |
+|---|---|---|
+| kursa_array WRN0-31 | added | MW is a PMOS, so its gate line is active low, and the dummy on plate A takes the complement WR |
+| kursa_amp VCMB | output of the amplifier, not of kursa_bias | it is a replica of the amplifier's own CMFB-controlled source and must track its current density |
+| kursa_bias IBUF, IAMP | named current outputs | each sinks 10 uA from the buffer's or the amplifier's own bias diode |
+| kursa_drivers WSEL, WSELN, RSELN, XFER, VALID, CLKL | the logic's selects and phases | the drivers combine one-hot selects with their own phase windows, and clock the logic with CLKL, CLK delayed by about 2.5 ns, so every select changes inside a blanking window |
+| kursa_column SMP | added | the next stage's sampling strobe, VALID and CLK, which ends before RD opens and before RST closes |
+| kursa_column AVDD | supply renamed | on an instance line of about 100 nodes, ngspice's parameter substitution turns a node named like the parameter vdd into a new node |
+
+## Timing of a clock period
+
+CLK runs at 40 MHz. Times are at tt from the drivers bench; only their order must hold at
+every corner, and the drivers bench checks it.
+
+| Edge | Time |
+|---|---|
+| BP of the sampling cell low (sampling instant) | CLK rise + 0.3 ns |
+| WR of the sampling cell open | 1.1 ns later |
+| CLKL rise, write selects move | CLK rise + 2.8 ns |
+| next cell's BP and WR closed | CLK rise + 4.4 ns |
+| SMP low, the next stage samples | CLK fall + 0.2 ns |
+| RD open | CLK fall + 2.3 ns |
+| RST closed | CLK fall + 4.2 ns |
+| RST open, then RD closed | start of the next transfer period |
+
+A read takes two clock periods, a reset period (RST high) and a transfer period (RD high).
+The logic toggles XFER every clock whether or not a read is queued, so the amplifier and its
+switched-capacitor CMFB are refreshed every two clocks while the column waits for a trigger.
+
+## Logic
+
+kursa_pointer advances the write pointer every clock and skips cells that hold a sample
+awaiting readout. Each cell keeps the clock stamp of its sample. A trigger asks for the sample
+taken `latency` clocks earlier, or three consecutive samples in 3-cell mode. It is accepted
+only if every sample asked for is still intact in a cell that no other trigger holds, and the
+queue of four triggers has room; otherwise it is dropped and `error` is high for one clock.
+A sample at latency L is intact only if at most 31 - L cells were skipped since it was written.
+
+In the column bench the logic runs in ngspice through d_cosim on Icarus, with one input and
+one output vector, and its outputs reach the drivers through 200 Ohm. `make rtl` builds it.
+The logic can run one analysis per ngspice process, so benches that repeat an analysis
+(ripple) play the logic with bench sources.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file |
+| rtl/ | the pointer logic, its d_cosim top and its make rules |
+| benches/ | ngspice decks, the measurement code that turns their records into figures, and the generator of their inputs |
+| tests/ | tests of the measurement code; tests/rtl holds the logic's Icarus benches; tests/cases holds the bench inputs that benches/make_pattern.py generates |
+| signoff/ | the configuration, the copy of the locked limits and the list of open items |
+| doc/ | design review, design notes, CI budget |
