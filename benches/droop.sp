@@ -14,7 +14,7 @@ RSUP vsup avdd 0.5
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.xarr.xc1.plbp) v(xcol.xarr.xc1.plbn) v(xcol.xarr.xc1.plap) v(xcol.xarr.xc1.plan)
-tran 0.5n $&t_stop
+tran 1n $&t_stop
 let vout = v(outp) - v(outn)
 let smp = v(smp)
 let hold = 0 * vout + t_hold

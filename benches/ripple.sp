@@ -27,7 +27,7 @@ foreach edge 0 4.7e-9 21.5e-9 15.2e-9 2.7e-9
   end
   alterparam phase=$edge
   reset
-  tran 0.5n $&t_stop
+  tran 1n $&t_stop
   let vout = v(outp) - v(outn)
   let smp = v(smp)
   wrdata ripple{$run}.dat vout smp

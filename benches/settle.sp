@@ -14,7 +14,7 @@ RSUP vsup avdd 0.5
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcol.rd0) v(xcol.rd1) v(xcol.vra) v(xcol.sump) v(xcol.sumn)
-tran 0.1n $&t_stop
+tran 0.2n $&t_stop
 let vout = v(outp) - v(outn)
 let rd0 = v(xcol.rd0)
 let rd1 = v(xcol.rd1)

@@ -9,7 +9,7 @@ RSUP vsup avdd 0.5
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcol.vra) v(xcol.vcms) v(xcol.vsr) v(xcol.vocm) i(vsup) v(clk)
-tran 0.5n $&t_stop
+tran 1n $&t_stop
 let vcm = (v(outp) + v(outn)) / 2
 let vra = v(xcol.vra)
 let vcms = v(xcol.vcms)
