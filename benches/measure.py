@@ -130,7 +130,12 @@ def delays(times, start, stop, level, start_falling=True, stop_falling=False):
     return [min((end - when for end in ends), key=abs) for when in crossings(times, start, level, start_falling)]
 
 
+GAIN_RANGE = (0.8, 1.2)      # the column's gain is C/Cf times the follower's, close to one
+
+
 def column(folder, expected_path, tolerance_mv=15.0):
+    """A read is wrong when it lies more than the tolerance from the column's transfer line,
+    fitted over every read, or comes from another cell. Outside GAIN_RANGE every read is wrong."""
     names = ["time", "vout", "smp", "raddr", "err", "rst", "bp0", "wrn0", "bp1", "wrn1"]
     table = read_table(Path(folder) / "column.dat", names)
     times = table["time"]
@@ -143,13 +148,22 @@ def column(folder, expected_path, tolerance_mv=15.0):
     measured = [1000 * v for v in strobe_values(times, table["vout"], table["smp"], threshold)]
     cells = [round(v) for v in strobe_values(times, table["raddr"], table["smp"], threshold)]
     expected = read_expected(expected_path)
-    wrong = wrong_reads(measured, [level for _, _, level, _ in expected], tolerance_mv)
-    wrong += sum(1 for got, (_, cell, _, _) in zip(cells, expected) if got != cell)
+    levels = [level for _, _, level, _ in expected]
     errors = len(crossings(times, table["err"], threshold, falling=False))
+    count = min(len(measured), len(levels))
+    if count < 3:
+        raise BadInput(f"only {len(measured)} reads")
+    gain, offset = best_fit(levels[:count], measured[:count])
+    line = [gain * level + offset for level in levels]
+    if GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        wrong = wrong_reads(measured, line, tolerance_mv)
+    else:
+        wrong = len(levels)
+    wrong += sum(1 for got, (_, cell, _, _) in zip(cells, expected) if got != cell)
 
     # linearity over the distinct levels, first read of each
     pairs = {}
-    for got, (_, _, level, _) in zip(measured, expected):
+    for got, level in zip(measured, levels):
         pairs.setdefault(level, got)
 
     # output difference left at the end of each reset that follows a read
@@ -166,8 +180,8 @@ def column(folder, expected_path, tolerance_mv=15.0):
         raise BadInput("cell 0 was never followed by cell 1")
 
     return {"wrong_reads": wrong + errors, "reads": len(measured), "logic_errors": errors,
-            "inl_mv": inl(list(pairs), list(pairs.values())),
-            "first_read_error_mv": abs(measured[0] - expected[0][2]) if measured else float("nan"),
+            "gain": gain, "offset_mv": offset, "inl_mv": inl(list(pairs), list(pairs.values())),
+            "first_read_error_mv": abs(measured[0] - line[0]),
             "reset_residual_mv": max(residual),
             "bp_to_next_ns": 1e9 * min(to_bp + to_wr)}
 

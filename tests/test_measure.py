@@ -105,9 +105,25 @@ def test_column_reset_residual(tmp_path):
 
 
 def test_column_counts_a_wrong_level_and_a_wrong_cell(tmp_path):
+    levels = [-300.0, -200.0, -100.0, 0.0, 100.0, 200.0, 300.0]
+    got = [0.94 * v + 2.0 for v in levels]
+    got[3] += 40.0                                         # one read from another sample
+    expected = write_column(tmp_path, levels, got, cells=[0, 1, 2, 3, 4, 9, 6])
+    figures = measure.column(tmp_path, expected)
+    assert figures["wrong_reads"] == 2
+    assert 0.93 < figures["gain"] < 0.95
+
+
+def test_column_gain_is_fitted_and_bounded(tmp_path):
     levels = [-300.0, -100.0, 100.0, 300.0]
-    expected = write_column(tmp_path, levels, [-300.0, -80.0, 100.0, 300.0], cells=[0, 1, 5, 3])
-    assert measure.column(tmp_path, expected)["wrong_reads"] == 2
+    expected = write_column(tmp_path, levels, [0.94 * v - 3.0 for v in levels])
+    figures = measure.column(tmp_path, expected)
+    assert figures["wrong_reads"] == 0
+    assert figures["gain"] == pytest.approx(0.94) and figures["offset_mv"] == pytest.approx(-3.0)
+    expected = write_column(tmp_path, levels, [0.5 * v for v in levels])
+    assert measure.column(tmp_path, expected)["wrong_reads"] == 4
+    expected = write_column(tmp_path, levels, [-v for v in levels])       # swapped outputs
+    assert measure.column(tmp_path, expected)["wrong_reads"] == 4
 
 
 def test_column_missing_record_fails(tmp_path):
