@@ -24,9 +24,78 @@ Logic reset released on the wrong clock phase
    With rst_n released while CLKL was high, XFER came out one clock off. The benches release
    rst_n while CLKL is low, so the first logic edge after reset is a rising one.
 
-d_cosim and large time steps
-   With a 1 ns maximum step ngspice rejected steps across a logic event and the Icarus shim
-   printed "time reversal". The column bench keeps a 0.2 ns maximum step.
+Time reversal in the logic
+   The Icarus shim printed "Error: time reversal" 35 times in one column run, whenever
+   ngspice backed up by a few ps after a rejected step, and signoff counts any such line as a
+   failed run. The shim tolerates a back-up of one time unit, so the logic now runs with a
+   100 ps unit (timescale 100ps/100ps on the d_cosim top, 1ns/100ps on the pointer), which
+   still puts every select change well inside the drivers' blanking windows.
+
+No operating point at the cold corners
+   Every column bench failed its operating point at ss_cold and sf_cold, with gmin and source
+   stepping both failing. The floating cell plates and the CMFB's control node have no DC
+   path. A 1 TOhm shunt from every node (ngspice's rshunt, set for every simulation in the
+   configuration) gives them one; it leaks 0.5 pA from a held plate.
+
+CMFB started from nothing
+   With the CMFB's control node left to the operating point, the outputs started at the
+   supply and had not recovered 300 ns later, so the first long transfer of the settle bench
+   read 20% short. The benches now start the control node at the replica level and the
+   outputs at VOCM with .ic, except the column bench, which starts it 0.2 V low on purpose.
+
+Long transfer without the drivers' phases
+   The first settle bench stopped the clock before the transfer, so RD closed together with
+   RST opening instead of after it. Each long transfer now starts at a falling clock edge
+   and the clock stays low until it ends.
+
+VOCM sagged under the CMFB refresh
+   VOCM came from 5 uA into 105 kOhm, and the 160 fF refresh capacitors drew on it every
+   50 ns. It crept for more than a microsecond after start-up. It now has its own flipped
+   follower, like VRA, VCMS and VSR, and settles in 0.13 us.
+
+Summing nodes below ground on the first read
+   With the write bus at 0.68 V instead of 0.70 V, a transfer stepped the summing nodes by
+   about 20 mV of common mode. VSR was raised from 0.05 to 0.07 V, which makes the step zero
+   at tt (VSR = VRA - VA_CM + VCMS).
+
+Reads judged against unity gain
+   The first column run reported 9 wrong reads, all full-scale reads 15 to 20 mV short. The
+   column's gain is the follower's, 0.94 at tt, times C/Cf, and a wrong read was meant to
+   find a read from the wrong sample or cell. A read is now wrong when it lies more than
+   15 mV from the column's transfer line fitted over all its reads, or when the fitted gain
+   is outside 0.8 to 1.2. The follower's gain is still low and is listed for the next pass.
+
+Column bench over 30 minutes
+   The first column bench ran 2.03 us of 40 MHz operation with a 0.2 ns maximum step and
+   did not finish in signoff's 30 minutes at tt. Each PSP evaluation costs about 12 us here,
+   so the column's 900 transistors dominate every bench. The pattern now starts reading
+   at latency 2 and stops 8 periods after the last trigger (1.83 us), the maximum step is
+   0.5 ns, and the bench may take 60 minutes.
+
+Drivers, bias and buffer
+------------------------
+
+WR opened too soon after BP at ff_hot
+   The delay line's timing spreads 2.7 times between corners, and with the PW tap at 1.2 ns
+   at tt the gap was 0.57 ns at ff_hot. The tap now sits later, giving 0.81 ns at ff_hot.
+
+Delay stages without an operating point
+   Delay stages with L = 0.4 um failed the operating point at ss_cold. They are 0.3 um long.
+
+Twelve delay stages
+   Each clock edge set off twelve stage transitions, and each one cost ngspice a cluster of
+   short steps. The line now has six heavier stages with the same taps, which cut the
+   column's iterations by 12%.
+
+Slow VRA tail after a kick
+   A series RC at the follower's internal node left a pole-zero doublet, and VRA undershot
+   2.6 mV with a 30 ns tail after a read. A resistor from that node to the output, with no
+   capacitor, leaves 0.19 to 0.28 mV 25 ns after a 150 fC kick.
+
+Write error from the bias diode
+   Widening the follower's current sources coupled bus steps through their Cgd into the
+   shared IB node, and the write error reached 0.09 mV at ss_cold. IB has 4 pF to VDD, which
+   gives 0.054 mV.
 
 Amplifier
 ---------

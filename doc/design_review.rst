@@ -10,39 +10,44 @@ each names its run in the table of results in the README.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 27 7 25 20 16
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Result at tt
    * - F1
      - Read settling to 0.2% in 20 ns missed at ss_cold: a 1.4 pF transfer load, beta lowered
        by 0.3 pF of bus, 3 kOhm of read switches and 60 deg of margin give 0.35 to 0.8%.
      - serious
-     - Amplifier sized for the real load and beta; read switches sized for 1.5 kOhm;
-       phase margin designed above 70 deg.
+     - Amplifier sized for the real load and beta, read switches for 1.5 kOhm, phase margin
+       designed above 70 deg.
      - settle at every corner with kursa_bias; loop prints ugf_mhz with the full load.
+     - settle 0.0004%; loop 75 MHz, 84 deg
    * - F2
      - VRA kick: every plate A drops onto VRA at a transfer, lifting a 1 pF VRA by up to 120 mV.
      - serious
-     - Common-mode step made zero at tt (VSR = VRA - VA_CM + VCMS = 0.05 V); VRA held by a
-       follower with 10 pF; MRA sized at VRA + 0.1 V.
+     - Common-mode step made zero at tt (VSR = VRA - VA_CM + VCMS, 0.07 V with the bus at
+       0.68 V), VRA held by a follower with 11 pF, MRA twice as wide as MRB.
      - settle prints vra_kick_mv.
+     - vra_kick_mv 1.8
    * - F3
      - Write-bus window at ss_cold: a 0.13 um PMOS write switch writes full scale 5 to 22 mV
        short into a just-read cell, or the follower's source drops into triode.
      - serious
-     - MW 10 um / 0.3 um with its n-well on the bus; follower current source kept saturated.
+     - MW 10 um / 0.3 um with its n-well on the bus, follower current source kept saturated.
      - column with full-scale levels into cells last read and last written at the opposite
        level; buffer prints write_error_mv; ripple at ss_cold.
+     - write_error_mv 0.030 (0.054 at ss_cold); column reads all right
    * - F4
      - Mid-rail switches off at ss: a short transmission gate at 0.55 V can't clear a 300 mV
        read in 25 ns.
      - serious
      - Long-channel transmission gates for the output short and the CMFB switches.
      - column prints reset_residual_mv at the end of every reset that follows a read.
+     - reset_residual_mv 0.001
    * - F5
      - The next cell's WR closed on the sampling edge, pulling the bus while the cell samples.
      - serious
@@ -50,33 +55,39 @@ each names its run in the table of results in the README.
        0.5 ns after its BP.
      - drivers at every corner (rows neighbour_close, write_overlap); column prints
        bp_to_next_ns.
+     - bp_to_next_ns 4.1 (drivers and column)
    * - F6
      - Skipped cells shorten the ring, so latency 29 to 31 or a trigger right after reset reads a
        sample that was overwritten or never written.
      - serious
-     - Each cell keeps its sample's clock stamp; a trigger is accepted only if all its samples
+     - Each cell keeps its sample's clock stamp. A trigger is accepted only if all its samples
        are intact and unheld, else dropped with ``error``.
      - tests/rtl, 21 cases with every read checked against its write clock.
+     - 24 passed, 0 failed
    * - F7
      - Droop through floating plates: WR's injection lifts plate B, which leaks away in 1 us.
      - serious
      - Half-size dummy PMOS on plate A clocked against WR.
      - droop holds +300 mV and prints plate_b_drift_mv.
+     - droop_mv 0.19 at 85 C
    * - F8
      - CI time: four mismatch samples and faults on long benches need 48 minutes on 8 cores.
      - serious
      - Three samples, per-bench budgets, faults on short benches.
      - doc/ci_budget.rst records the core-minutes of every bench.
+     - see doc/ci_budget.rst; over 30 minutes
    * - F9
      - Noise budget: reset kT/C is at least sqrt(2kT/Cf); the total is about 0.34 mV.
      - moderate
-     - Terms corrected; the amplifier gets at most 0.20 mV.
+     - Terms corrected, with at most 0.20 mV left for the amplifier.
      - noise at every corner with the read switches and the follower.
+     - input_uv 359; 408 at ff_hot (open)
    * - F10
      - Pedestal budget: the summing-node step and read-switch charge give 0.24 mV at ss_cold.
      - moderate
-     - Common-mode step made zero at tt; the stretch row is pursued, not claimed.
+     - Common-mode step made zero at tt. The stretch row is pursued, not claimed.
      - pedestal at every corner with three mismatch samples.
+     - rms_mv 0.10 to 0.13 over three samples
    * - R1
      - The CMFB capacitors get no refresh while the column waits for a trigger, so the first
        read after a long wait starts from a drifted output common mode.
@@ -84,26 +95,31 @@ each names its run in the table of results in the README.
      - XFER toggles every clock whether or not a read is queued, so RST refreshes the CMFB
        every two clocks.
      - column starts with the CMFB control 0.2 V off and prints first_read_error_mv.
+     - first_read_error_mv 1.4
    * - R2
      - A held cell droops differentially when the write bus moves to the opposite full scale,
        through MW's drain junction on the floating plate A.
      - serious
      - The dummy's n-well sits on plate A, so only MW's drain couples the bus to the plate.
      - droop holds +300 mV while the bus writes -300 mV into other cells.
+     - droop_mv 0.19 at 85 C
    * - R3
      - The next stage samples on the edge where RST shorts the outputs, with no order given.
      - serious
      - A read strobe SMP (VALID and CLK) that ends before RD opens and before RST closes.
      - drivers (rows strobe_before_read_open, strobe_before_reset); every column read is
        taken at SMP's falling edge.
+     - smp_to_rd_ns 2.1, smp_to_rst_ns 4.0
    * - R4
      - No ripple phase puts a supply edge just before the output instant.
      - moderate
      - The ripple bench adds edges 2 ns before the strobe and 2 ns before BP opens, and reports
        the worst of all phases.
      - ripple prints one error for each phase and error_mv.
+     - error_mv 0.86 to 0.98, worst at the sampling edge
    * - R5
      - The next cell may join the write bus before the sampling cell's WR has opened.
      - serious
      - Order BP low, WR open, then the next cell's BP and WR closed, without overlap.
      - drivers (row write_overlap) at every corner.
+     - wr_to_next_ns 3.0
