@@ -24,10 +24,10 @@ Core-minutes per bench and corner
      - 6
      - 21.3
      - 21.1
-     - FF_COLUMN_MIN
+     - 31.2
      - 21.3
      - 19.9
-     - COLUMN_TOTAL
+     - 114.8
    * - pedestal (3 samples)
      - 5
      - 26.1
@@ -93,7 +93,7 @@ Core-minutes per bench and corner
      - 0.0
      - 0.3
 
-The whole run took SIGNOFF_WALL minutes of wall time, about TOTAL_CORE core-minutes. The own
+The whole run took 62 minutes of wall time, about 425 core-minutes. The own
 tests (pytest of the measurement code and the logic's Icarus benches) add about one minute.
 
 Over budget

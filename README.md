@@ -35,14 +35,14 @@ comes from an extracted layout or from the model, neither of which is built yet.
 |---|---|---|---|---|
 | Pedestal rms over 32 cells, 3 mismatch samples | 0.5 mV | 0.10 to 0.13 mV | 0.26 mV (ss_cold) | met |
 | Pedestal rms, stretch | 0.2 mV | 0.10 to 0.13 mV | 0.26 mV (ss_cold) | missed at ss_cold and ff_hot |
-| Ripple error, 20 mV at 20 MHz, 3 samples | 1 mV | 0.87 to 0.98 mV | 1.02 mV (fs_hot) | open |
-| Write-read INL | 3 mV | 1.38 mV | 2.07 mV (fs_hot) | FF_INL |
+| Ripple error, 20 mV at 20 MHz, 3 samples | 1 mV | 0.87 to 0.98 mV | 2.03 mV (ss_cold), 1.02 mV (fs_hot) | open |
+| Write-read INL | 3 mV | 1.38 mV | 2.07 mV (fs_hot) | met |
 | Read settling at 20 ns | 0.2% | 0.0002% | 0.048% (fs_hot); no figure at ss_cold | open |
 | Droop over 1 us at 85 C, bus at the opposite full scale | 1 mV | 0.19 mV | 0.80 mV (ss_cold) | met |
 | Input-referred noise, .noise and kT/C estimate | 400 uV | 359 uV | 408 uV (ff_hot) | open |
 | Power at tt, writing at 40 MS/s and reading at 20 MHz | 1.8 mW | 1.19 mW | | met |
 | Column at tt: reads off the transfer line by more than 15 mV | 0 | 0 of 34 | | met |
-| Column at every corner | 0 | 0 | FF_COLUMN | FF_COLUMN_STATUS |
+| Column at every corner | 0 | 0 | 0 at every corner | met |
 | Differential loop phase margin | 60 deg | 84 deg | 81 deg (ff_hot) | met |
 | Common-mode loop phase margin | 45 deg | 70 deg | 65 deg (ss_cold) | met |
 | Start-up after a 1 us supply ramp | 2 us | 0.11 us | 0.11 us | met |
