@@ -65,6 +65,14 @@ Reads judged against unity gain
    15 mV from the column's transfer line fitted over all its reads, or when the fitted gain
    is outside 0.8 to 1.2. The follower's gain is still low and is listed for the next pass.
 
+Bench selects at a fixed delay (open)
+   The benches that play the logic with sources (pedestal, ripple, settle, droop, startup)
+   switch their selects 2.5 ns after CLK. The drivers' read blanking window starts at about
+   2.5 ns after the falling clock edge at ss_cold, so there RD closed twice in the settle
+   bench and the row has no figure at ss_cold. The fix is to take the bench selects from the
+   drivers' own CLKL, as the logic does; until then the cold-corner figures of those benches
+   are not trusted.
+
 Column bench over 30 minutes
    The first column bench ran 2.03 us of 40 MHz operation with a 0.2 ns maximum step and
    did not finish in signoff's 30 minutes at tt. Each PSP evaluation costs about 12 us here,

@@ -20,7 +20,7 @@ XMDP PLAP WR PLAP PLAP sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.
 XMDN PLAN WR PLAN PLAN sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * BOTTOM-PLATE SWITCHES
-* Opens first; source on VCMS, so its charge does not depend on the signal
+* Opens first, with its source on VCMS, so its charge does not depend on the signal
 XMBP PLBP BP VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBN PLBN BP VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
