@@ -58,10 +58,9 @@ bench meets its own rows at every corner (BP to WR at least 0.81 ns, next cell a
 at least 0.90 ns before RD closes, edges at most 0.25 ns).
 
 Note that the benches without the logic (pedestal, ripple, settle, droop, startup) switch
-their selects 2.5 ns after CLK. At ss_cold and sf_cold that instant falls on the edge of the
-drivers' read blanking window, and the settle bench saw RD close twice at ss_cold. Their
-figures at the cold corners are kept, but not trusted, until those selects follow CLKL.
-
+their selects 2.5 ns after CLK. At ss_cold that instant falls on the edge of the drivers'
+read blanking window, and the settle bench saw RD close twice there. Their figures at the
+slow corners are kept, but not trusted, until those selects follow CLKL.
 
 ## Set-up
 
