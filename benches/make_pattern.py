@@ -163,8 +163,12 @@ class Sequence:
         """Transfer from the falling edge of period m for length periods."""
         start = rise(m) + PERIOD / 2 + LOGIC_DELAY
         stop = start + length * PERIOD
-        self._set(f"RSELN{cell}", start, stop, 0, "{vdd}")
+        self.select_read(cell, start, stop)
         self._set("VALID", start, stop, "{vdd}", 0)
+
+    def select_read(self, cell, start, stop):
+        """Read select alone, for a transfer that no strobe ends."""
+        self._set(f"RSELN{cell}", start, stop, 0, "{vdd}")
 
     def sources(self, cells=CELLS):
         out = []
@@ -253,7 +257,7 @@ def settle(outdir):
     for cell in (0, 1):
         start = rise(m) + PERIOD / 2 + LOGIC_DELAY
         end = start + SETTLE_TRANSFER
-        sequence._set(f"RSELN{cell}", start, end, 0, "{vdd}")
+        sequence.select_read(cell, start, end)
         xfer += [(start, 0), (start + DIGITAL_EDGE, "{vdd}"), (end + 1.0, "{vdd}"), (end + 1.0 + DIGITAL_EDGE, 0)]
         pauses.append((rise(m + 1), rise(m + 1 + periods)))
         starts.append(start)

@@ -8,10 +8,7 @@ KURSA column: 20 mV square supply ripple at 20 MHz against a clean supply
 VSUP vsup 0 pulse({vdd - ripple/2} {vdd + ripple/2} {phase} 1n 1n 24n 50n)
 RSUP vsup avdd 0.5
 
-* SETTLED START
-* The CMFB's control node has no DC path, so the benches start it at the replica level
-* (VCMB, 0.365 V at tt) with the outputs at VOCM, as after many refresh periods.
-.ic v(xcol.cmc)=0.365 v(outp)=0.55 v(outn)=0.55
+.include benches/settled_start.inc
 
 .control
 set num_threads=1
