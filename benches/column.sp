@@ -10,18 +10,17 @@ RSUP vsup avdd 0.5
 * CLOCK
 VCK clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 
-* CMFB START
-* The control node starts 0.2 V below the replica level (VCMB, 0.365 V at tt), as after a long
-* wait for a trigger with the CMFB capacitors leaking
-.ic v(xcol.cmc)=0.165
 .csparam supply={vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(smp) v(ra0) v(ra1) v(ra2) v(ra3) v(ra4) v(error) i(vsup)
+save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany) v(ra0) v(ra1) v(ra2) v(ra3) v(ra4) v(error) i(vsup)
 save v(xcol.bp0) v(xcol.wrn0) v(xcol.bp1) v(xcol.wrn1) v(xcol.rst)
 tran 0.5n $&t_stop
 let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let vocm = v(xcol.vocm)
+let rdany = v(rdany)
 let raddr = (v(ra0) + 2*v(ra1) + 4*v(ra2) + 8*v(ra3) + 16*v(ra4)) / supply
 let smp = v(smp)
 let err = v(error)
@@ -32,7 +31,7 @@ let bp1 = v(xcol.bp1)
 let wrn1 = v(xcol.wrn1)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat vout smp raddr err rst bp0 wrn0 bp1 wrn1
+wrdata column.dat vout vcm vocm rdany smp raddr err rst bp0 wrn0 bp1 wrn1
 meas tran supply_a avg i(vsup) from=100n to=$&t_stop
 let power_mw = -supply_a * supply * 1000
 print power_mw

@@ -21,3 +21,4 @@ RCK clk_src clk 50
 * REFERENCE CURRENT
 IREF avdd iref 10u
 RREF avdd iref 10meg
+

@@ -72,6 +72,28 @@ def strobe_values(times, signal, strobe, level):
     return [value_at(times, signal, when) for when in crossings(times, strobe, level)]
 
 
+# READ CHECKS
+COMMON_MODE_LIMIT = 5e-3     # V, output common mode from VOCM at a read
+
+
+def check_reads(table, strobes, threshold, name):
+    """Reject a record in which a read's output common mode lies more than 5 mV from VOCM, or in
+    which RD closed other than once before a read's strobe."""
+    times = table["time"]
+    for index, when in enumerate(strobes):
+        offset = value_at(times, table["vcm"], when) - value_at(times, table["vocm"], when)
+        if abs(offset) > COMMON_MODE_LIMIT:
+            raise BadInput(f"{name}: read {index} at {1e9 * when:.1f} ns has its output common mode "
+                           f"{1000 * offset:+.1f} mV from VOCM")
+    closes = crossings(times, table["rdany"], threshold, falling=False)
+    previous = times[0]
+    for index, when in enumerate(strobes):
+        count = sum(1 for t in closes if previous < t <= when)
+        if count != 1:
+            raise BadInput(f"{name}: RD closed {count} times before the strobe of read {index}")
+        previous = when
+
+
 # FIGURES
 def wrong_reads(measured, expected, tolerance):
     """Reads off by more than the tolerance; a missing or extra read counts as wrong."""
@@ -136,7 +158,7 @@ GAIN_RANGE = (0.8, 1.2)      # the column's gain is C/Cf times the follower's, c
 def column(folder, expected_path, tolerance_mv=15.0):
     """A read is wrong when it lies more than the tolerance from the column's transfer line,
     fitted over every read, or comes from another cell. Outside GAIN_RANGE every read is wrong."""
-    names = ["time", "vout", "smp", "raddr", "err", "rst", "bp0", "wrn0", "bp1", "wrn1"]
+    names = ["time", "vout", "vcm", "vocm", "rdany", "smp", "raddr", "err", "rst", "bp0", "wrn0", "bp1", "wrn1"]
     table = read_table(Path(folder) / "column.dat", names)
     times = table["time"]
     high = max(max(table["smp"]), max(table["rst"]))
@@ -145,6 +167,7 @@ def column(folder, expected_path, tolerance_mv=15.0):
     threshold = high / 2
 
     # reads at the strobe
+    check_reads(table, crossings(times, table["smp"], threshold), threshold, "column")
     measured = [1000 * v for v in strobe_values(times, table["vout"], table["smp"], threshold)]
     cells = [round(v) for v in strobe_values(times, table["raddr"], table["smp"], threshold)]
     expected = read_expected(expected_path)
@@ -189,11 +212,12 @@ def column(folder, expected_path, tolerance_mv=15.0):
 def strobe_reads(folder, name, count=None, logic=True):
     """Reads (mV) at the strobe's falling edges; with the logic running, also their cells and
     the logic's error pulses."""
-    names = ["time", "vout", "smp"] + (["raddr", "err"] if logic else [])
+    names = ["time", "vout", "vcm", "vocm", "rdany", "smp"] + (["raddr", "err"] if logic else [])
     table = read_table(Path(folder) / name, names)
     times, threshold = table["time"], max(table["smp"]) / 2
     if threshold <= 0:
         raise BadInput(f"{name}: the strobe never rose")
+    check_reads(table, crossings(times, table["smp"], threshold), threshold, name)
     reads = [1000 * v for v in strobe_values(times, table["vout"], table["smp"], threshold)]
     cells, errors = [], 0
     if logic:
@@ -214,43 +238,77 @@ def pedestal(folder, cells_in_array=32):
 RIPPLE_PHASES = ["sampling", "transfer", "strobe", "bp"]
 
 
-def ripple(folder, reads_per_run=4):
-    clean, _, _ = strobe_reads(folder, "ripple0.dat", reads_per_run, logic=False)
+def ripple(folder, cells=4):
+    """One clean pass over the cells, then one pass for each ripple phase, in one record."""
+    reads, _, _ = strobe_reads(folder, "ripple.dat", cells * (1 + len(RIPPLE_PHASES)), logic=False)
+    clean = reads[:cells]
     figures = {}
     for run, phase in enumerate(RIPPLE_PHASES, start=1):
-        reads, _, _ = strobe_reads(folder, f"ripple{run}.dat", reads_per_run, logic=False)
-        figures[f"{phase}_mv"] = max(abs(a - b) for a, b in zip(reads, clean))
+        rippled = reads[run * cells:(run + 1) * cells]
+        figures[f"{phase}_mv"] = max(abs(a - b) for a, b in zip(rippled, clean))
     figures["error_mv"] = max(figures.values())
     return figures
 
 
 def settle(folder, at=20e-9, transfer=200e-9):
-    table = read_table(Path(folder) / "settle.dat", ["time", "vout", "rd0", "rd1", "vra"])
+    """A normal read on rd2 gives the time from RD closing to its strobe. The long transfers on
+    rd0 and rd1 give the error at 20 ns and at that strobe time, against their final value."""
+    names = ["time", "vout", "vcm", "vocm", "smp", "rd0", "rd1", "rd2", "vra"]
+    table = read_table(Path(folder) / "settle.dat", names)
     times = table["time"]
-    threshold = max(table["rd0"]) / 2
-    errors, kicks = [], []
-    for line in ("rd0", "rd1"):
+    threshold = max(table["smp"]) / 2
+    if threshold <= 0:
+        raise BadInput("settle: the strobe never rose")
+
+    def closes(line):
         starts = crossings(times, table[line], threshold, falling=False)
         if len(starts) != 1:
             raise BadInput(f"settle: {line} closed {len(starts)} times, not once")
-        start = starts[0]
+        return starts[0]
+
+    def common_mode(when, what):
+        offset = value_at(times, table["vcm"], when) - value_at(times, table["vocm"], when)
+        if abs(offset) > COMMON_MODE_LIMIT:
+            raise BadInput(f"settle: {what} has its output common mode {1000 * offset:+.1f} mV from VOCM")
+
+    strobes = crossings(times, table["smp"], threshold)
+    if len(strobes) != 1:
+        raise BadInput(f"settle: {len(strobes)} strobes, not 1")
+    window = strobes[0] - closes("rd2")
+    if not 0 < window < transfer:
+        raise BadInput("settle: the normal read's strobe does not follow its RD")
+    common_mode(strobes[0], "the normal read")
+
+    errors, at_strobe, kicks = [], [], []
+    for line in ("rd0", "rd1"):
+        start = closes(line)
         before = value_at(times, table["vout"], start - 1e-9)
         final = value_at(times, table["vout"], start + transfer - 5e-9)
         if abs(final - before) < 0.1:
             raise BadInput(f"settle: the read on {line} moved the output by under 100 mV")
-        errors.append(100 * abs(value_at(times, table["vout"], start + at) - final) / abs(final - before))
+        common_mode(start + transfer - 5e-9, f"the read on {line}")
+        step = abs(final - before)
+        errors.append(100 * abs(value_at(times, table["vout"], start + at) - final) / step)
+        at_strobe.append(100 * abs(value_at(times, table["vout"], start + window) - final) / step)
         rest = value_at(times, table["vra"], start - 1e-9)
-        window = [v for t, v in zip(times, table["vra"]) if start <= t <= start + at]
-        kicks.append(1000 * max(abs(v - rest) for v in window))
-    return {"error_pct": max(errors), "vra_kick_mv": max(kicks)}
+        kicks.append(1000 * max(abs(v - rest) for t, v in zip(times, table["vra"]) if start <= t <= start + at))
+    return {"error_pct": max(errors), "strobe_error_pct": max(at_strobe), "rd_to_smp_ns": 1e9 * window,
+            "vra_kick_mv": max(kicks)}
 
 
 def droop(folder):
-    table = read_table(Path(folder) / "droop.dat", ["time", "vout", "smp", "plbp", "plbn", "hold"])
+    """The first read is the short hold, the last the long one; the reads between are of other
+    cells during the hold."""
+    names = ["time", "vout", "vcm", "vocm", "rdany", "smp", "plbp", "plbn", "hold"]
+    table = read_table(Path(folder) / "droop.dat", names)
     times, threshold = table["time"], max(table["smp"]) / 2
+    if threshold <= 0:
+        raise BadInput("droop: the strobe never rose")
+    check_reads(table, crossings(times, table["smp"], threshold), threshold, "droop")
     reads = strobe_values(times, table["vout"], table["smp"], threshold)
-    if len(reads) != 2:
-        raise BadInput(f"droop: {len(reads)} reads, not 2")
+    if len(reads) < 2:
+        raise BadInput(f"droop: {len(reads)} reads, not at least 2")
+    reads = [reads[0], reads[-1]]
     start = table["hold"][0] + 5e-9
     end = crossings(times, table["smp"], threshold)[-1] - 20e-9
     plate = [value_at(times, table["plbp"], t) - value_at(times, table["plbn"], t) for t in (start, end)]

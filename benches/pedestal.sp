@@ -1,21 +1,24 @@
 KURSA column: zero input into every cell, read back, pedestal spread
 .include benches/dut.inc
+.include benches/player.inc
+.include benches/settled_start.inc
 .include tests/cases/pedestal_pattern.inc
 
 * SUPPLY
 VSUP vsup 0 {vdd}
 RSUP vsup avdd 0.5
 
-.include benches/settled_start.inc
-
 .control
 set num_threads=1
-save v(outp) v(outn) v(smp)
+save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)
 tran 1n $&t_stop
 let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let vocm = v(xcol.vocm)
 let smp = v(smp)
+let rdany = v(rdany)
 set wr_singlescale
 set wr_vecnames
-wrdata pedestal.dat vout smp
+wrdata pedestal.dat vout vcm vocm smp rdany
 .endc
 .end

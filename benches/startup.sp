@@ -1,5 +1,6 @@
 KURSA column: 1 us supply ramp with the clock running
 .include benches/dut.inc
+.include benches/player.inc
 .include tests/cases/startup_pattern.inc
 
 * SUPPLY

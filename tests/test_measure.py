@@ -66,19 +66,20 @@ def test_fit_needs_levels():
 
 # FILES
 def write_column(folder, reads, levels, cells=None, step=1e-9, residual=0.0):
-    """A record with one strobe per read, holding vout at the level in volts, then a reset
-    that leaves residual volts. Cell 0's BP falls one step before cell 1's BP rises and two
-    before its WRN falls."""
-    lines = ["time vout smp raddr err rst bp0 wrn0 bp1 wrn1"]
+    """A record with one RD pulse and one strobe per read, holding vout at the level in volts
+    and the output common mode at VOCM, then a reset that leaves residual volts. Cell 0's BP
+    falls one step before cell 1's BP rises and two before its WRN falls."""
+    lines = ["time vout vcm vocm rdany smp raddr err rst bp0 wrn0 bp1 wrn1"]
     t = 0.0
     for index, level in enumerate(levels):
         cell = cells[index] if cells else index
-        for strobe, rst, vout in ((0.0, 0.0, level), (1.2, 0.0, level), (1.2, 0.0, level), (0.0, 0.0, level),
-                                  (0.0, 1.2, residual * 1000), (0.0, 1.2, residual * 1000), (0.0, 0.0, residual * 1000)):
+        for strobe, rd, rst, vout in ((0.0, 0.0, 0.0, level), (1.2, 1.2, 0.0, level), (1.2, 1.2, 0.0, level),
+                                      (0.0, 0.0, 0.0, level), (0.0, 0.0, 1.2, residual * 1000),
+                                      (0.0, 0.0, 1.2, residual * 1000), (0.0, 0.0, 0.0, residual * 1000)):
             bp0 = 1.2 if t < 1.5 * step else 0.0
             bp1 = 1.2 if t > 2.5 * step else 0.0
             wrn1 = 0.0 if t > 3.5 * step else 1.2
-            lines.append(f"{t:.6e} {vout / 1000:.6e} {strobe} {cell} 0 {rst} {bp0} 0 {bp1} {wrn1}")
+            lines.append(f"{t:.6e} {vout / 1000:.6e} 0.55 0.55 {rd} {strobe} {cell} 0 {rst} {bp0} 0 {bp1} {wrn1}")
             t += step
     Path(folder, "column.dat").write_text("\n".join(lines) + "\n")
     expected = Path(folder, "expected.txt")
@@ -155,17 +156,23 @@ def write_table(path, names, rows):
     Path(path).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
-def strobe_rows(levels_mv, cells, step=1e-9):
-    """One strobe a read: vout holds the level while the strobe is high and falls."""
+def strobe_rows(levels_mv, cells, step=1e-9, common_mode=None, rd_pulses=None):
+    """One RD pulse and one strobe a read: vout holds the level while the strobe is high and
+    falls. common_mode gives each read's output common mode against VOCM (0.55 V) in mV;
+    rd_pulses the number of RD pulses before each strobe."""
     rows, t = [], 0.0
-    for level, cell in zip(levels_mv, cells):
-        for strobe in (0.0, 1.2, 1.2, 0.0):
-            rows.append((t, level / 1000, strobe, cell, 0.0))
+    for index, (level, cell) in enumerate(zip(levels_mv, cells)):
+        vcm = 0.55 + (common_mode[index] if common_mode else 0.0) / 1000
+        pulses = rd_pulses[index] if rd_pulses else 1
+        rd = [1.2 if 2 * p + 1 < 2 * pulses else 0.0 for p in range(3)]
+        for step_index, (strobe, rdany) in enumerate(((0.0, 0.0), (0.0, rd[0]), (0.0, 0.0), (0.0, rd[1]),
+                                                      (1.2, 0.0), (1.2, 0.0), (0.0, 0.0))):
+            rows.append((t, level / 1000, vcm, 0.55, rdany, strobe, cell, 0.0))
             t += step
     return rows
 
 
-READ_NAMES = ["time", "vout", "smp", "raddr", "err"]
+READ_NAMES = ["time", "vout", "vcm", "vocm", "rdany", "smp", "raddr", "err"]
 
 
 def test_pedestal_rms_over_cells(tmp_path):
@@ -189,63 +196,112 @@ def test_pedestal_needs_every_cell(tmp_path):
         measure.pedestal(tmp_path)
 
 
+def test_common_mode_off_by_more_than_5_mv_fails(tmp_path):
+    levels = [0.0] * 32
+    write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(levels, range(32), common_mode=[4.0] + [0.0] * 31))
+    assert measure.pedestal(tmp_path)["rms_mv"] == pytest.approx(0.0)
+    for offset in (6.0, -6.0):
+        shifted = [0.0] * 31 + [offset]
+        write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(levels, range(32), common_mode=shifted))
+        with pytest.raises(measure.BadInput, match="common mode"):
+            measure.pedestal(tmp_path)
+
+
+def test_rd_closing_twice_or_never_fails(tmp_path):
+    levels = [0.0] * 32
+    for pulses in (2, 0):
+        counts = [1] * 32
+        counts[5] = pulses
+        write_table(tmp_path / "pedestal.dat", READ_NAMES, strobe_rows(levels, range(32), rd_pulses=counts))
+        with pytest.raises(measure.BadInput, match="RD closed"):
+            measure.pedestal(tmp_path)
+
+
 def test_ripple_takes_the_worst_phase_in_either_order(tmp_path):
     clean = [300.0, -100.0, 100.0, -300.0]
     shifts = [[0.2, 0, 0, 0], [0, -0.9, 0, 0], [0, 0, 0.4, 0], [0, 0, 0, 0.1]]
     for order in (shifts, list(reversed(shifts))):
-        write_table(tmp_path / "ripple0.dat", READ_NAMES, strobe_rows(clean, range(4)))
-        for run, shift in enumerate(order, start=1):
-            levels = [c + s for c, s in zip(clean, shift)]
-            write_table(tmp_path / f"ripple{run}.dat", READ_NAMES, strobe_rows(levels, range(4)))
-        assert measure.ripple(tmp_path)["error_mv"] == pytest.approx(0.9, abs=1e-6)
+        levels = list(clean)
+        for shift in order:
+            levels += [c + s for c, s in zip(clean, shift)]
+        write_table(tmp_path / "ripple.dat", READ_NAMES, strobe_rows(levels, list(range(4)) * 5))
+        figures = measure.ripple(tmp_path)
+        assert figures["error_mv"] == pytest.approx(0.9, abs=1e-6)
+        assert figures[f"{measure.RIPPLE_PHASES[order.index(shifts[1])]}_mv"] == pytest.approx(0.9, abs=1e-6)
 
 
-def test_ripple_missing_phase_fails(tmp_path):
-    write_table(tmp_path / "ripple0.dat", READ_NAMES, strobe_rows([1.0] * 4, range(4)))
+def test_ripple_missing_pass_fails(tmp_path):
+    write_table(tmp_path / "ripple.dat", READ_NAMES, strobe_rows([1.0] * 16, list(range(4)) * 4))
     with pytest.raises(measure.BadInput):
         measure.ripple(tmp_path)
 
 
-def settle_rows(tau, final=0.3, start=10e-9, step=0.1e-9, stop=250e-9):
-    """First-order transfer on rd0, then a mirror one on rd1 after it."""
+SETTLE_NAMES = ["time", "vout", "vcm", "vocm", "smp", "rd0", "rd1", "rd2", "vra"]
+
+
+def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9):
+    """A normal read on rd2 with its strobe window after RD closes, then a first-order transfer
+    on rd0 and a mirror one on rd1."""
+    normal, first = 10e-9, 60e-9
+    second = first + 230e-9
     rows, t = [], 0.0
-    second = start + 230e-9
-    while t < second + stop:
-        rd0 = 1.2 if start <= t < start + 200e-9 else 0.0
+    while t < second + 250e-9:
+        rd2 = 1.2 if normal <= t < normal + 25e-9 else 0.0
+        smp = 1.2 if normal + window - 5e-9 <= t < normal + window else 0.0
+        rd0 = 1.2 if first <= t < first + 200e-9 else 0.0
         rd1 = 1.2 if second <= t < second + 200e-9 else 0.0
-        if t < start:
+        if normal <= t < normal + 25e-9:
+            vout = 0.1
+        elif t < first:
             vout = 0.0
         elif t < second:
-            vout = final * (1 - math.exp(-(t - start) / tau))
+            vout = final * (1 - math.exp(-(t - first) / tau))
         else:
             vout = -final * (1 - math.exp(-(t - second) / tau))
-        rows.append((t, vout, rd0, rd1, 0.45, 0.05))
+        rows.append((t, vout, 0.55, 0.55, smp, rd0, rd1, rd2, 0.45))
         t += step
     return rows
 
 
 def test_settle_error_of_a_first_order_step(tmp_path):
-    names = ["time", "vout", "rd0", "rd1", "vra", "sumcm"]
-    write_table(tmp_path / "settle.dat", names, settle_rows(tau=4e-9))
+    write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=4e-9))
+    figures = measure.settle(tmp_path)
     # exp(-20/4) = 0.67%, against a final value within exp(-195/4) of the step
-    assert measure.settle(tmp_path)["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
-    write_table(tmp_path / "settle.dat", names, settle_rows(tau=2e-9))
+    assert figures["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
+    assert figures["rd_to_smp_ns"] == pytest.approx(22.0, abs=0.2)
+    assert figures["strobe_error_pct"] == pytest.approx(100 * math.exp(-22 / 4), rel=0.05)
+    write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=2e-9))
     assert measure.settle(tmp_path)["error_pct"] == pytest.approx(100 * math.exp(-10), rel=0.05)
 
 
+def test_settle_strobe_before_20_ns_reads_a_larger_error(tmp_path):
+    write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=4e-9, window=17e-9))
+    figures = measure.settle(tmp_path)
+    assert figures["strobe_error_pct"] == pytest.approx(100 * math.exp(-17 / 4), rel=0.05)
+    assert figures["strobe_error_pct"] > 2 * figures["error_pct"]
+
+
+def test_settle_rd_closing_twice_fails(tmp_path):
+    rows = settle_rows(tau=4e-9)
+    rows = [row[:5] + ((0.0,) if 100e-9 < row[0] < 101e-9 else (row[5],)) + row[6:] for row in rows]
+    write_table(tmp_path / "settle.dat", SETTLE_NAMES, rows)
+    with pytest.raises(measure.BadInput, match="rd0 closed 2 times"):
+        measure.settle(tmp_path)
+
+
 def test_droop_compares_long_with_short_hold(tmp_path):
-    names = ["time", "vout", "smp", "plbp", "plbn", "hold"]
-    rows, t = [], 0.0
-    for level in (0.300, 0.2985):
-        for strobe in (0.0, 1.2, 1.2, 0.0):
-            rows.append((t, level, strobe, 0.30, 0.30, 2e-9))
-            t += 10e-9
+    names = ["time", "vout", "vcm", "vocm", "rdany", "smp", "plbp", "plbn", "hold"]
+    levels = [300.0, -300.0, -300.0, 298.5]          # short hold, two other cells, long hold
+    rows = [row[:6] + (0.30, 0.30, 2e-9) for row in strobe_rows(levels, range(4), step=10e-9)]
+    write_table(tmp_path / "droop.dat", names, rows)
+    assert measure.droop(tmp_path)["droop_mv"] == pytest.approx(1.5, abs=1e-6)
+    rows = [row[:6] + (0.30, 0.30, 2e-9) for row in strobe_rows(list(reversed(levels)), range(4), step=10e-9)]
     write_table(tmp_path / "droop.dat", names, rows)
     assert measure.droop(tmp_path)["droop_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
 def test_droop_garbled_fails(tmp_path):
-    (tmp_path / "droop.dat").write_text("time vout smp plbp plbn hold\n0 1 2\n")
+    (tmp_path / "droop.dat").write_text("time vout vcm vocm rdany smp plbp plbn hold\n0 1 2\n")
     with pytest.raises(measure.BadInput):
         measure.droop(tmp_path)
 
