@@ -1,25 +1,23 @@
 kursa input-referred differential noise estimate
 
-* SUPPLY AND BIAS
+* SUPPLY AND REFERENCE
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-IIB IB VSS 10u
-RIB IB VSS 10Meg noisy=0
-VSRS VSRS 0 0.05
-RSR VSRS VSR 100
-VOCS VOCS 0 0.55
-ROC VOCS VOCM 100
+IREF VDD IREF 10u
+RREF VDD IREF 10Meg noisy=0
 VRST RST 0 0
 VRSTB RSTB 0 {vdd}
+
+* LEVELS
+XBIAS IREF IBB IB VCMS VRA VSR VOCM VDD VSS kursa_bias
 
 * AMPLIFIER IN TRANSFER
 Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB IB VSR VDD VSS kursa_amp
 Xcmfb OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS kursa_cmfb
 
 * READ CELLS
-VRAS VRAS 0 0.45
-VRAP VRAPS VRAS dc 0 ac 0.5
-VRAN VRANS VRAS dc 0 ac 0.5 180
+VRAP VRAPS VRA dc 0 ac 0.5
+VRAN VRANS VRA dc 0 ac 0.5 180
 RRAP VRAPS VRAP 100 noisy=0
 RRAN VRANS VRAN 100 noisy=0
 XRBP SUMP VDD PLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -42,9 +40,6 @@ VINP VINPS VINS dc 0 ac 0.5
 VINN VINNS VINS dc 0 ac 0.5 180
 RINP VINPS INP 100 noisy=0
 RINN VINNS INN 100 noisy=0
-IIBB IBB VSS 10u
-RIBB IBB VSS 10Meg noisy=0
-VCMSS VCMS 0 0.3
 Xbuffer INP INN WBP WBN IBB VDD VSS kursa_buffer
 XWP WBP VSS WAP WBP sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XWCP WAP WBBP cap_cmim w=16.27u l=16.27u
@@ -69,12 +64,28 @@ RDCN SUMN OUTP 1G noisy=0
 VHOLD HOLD 0 0.4
 RHOLD HOLD CMC 10Meg noisy=0
 
+* RESET IN THE NOISE RUN
+* The reset clears the charge on Cf every read, so noise currents into the summing
+* nodes integrate only over a transfer (25 ns), as they would through a 50 ns RC.
+* The amplifier's voltage noise is not cleared and keeps its noise gain 1/beta down to
+* 10 kHz. Both hold when each Cf gets 125k and each summing node the resistance that
+* repeats the capacitive divider. They are opened (1e15) until the noise run, and the
+* blocking capacitors keep them out of the operating point.
+RCLEARP SUMP CLEARP 1e15 noisy=0
+CCLEARP CLEARP OUTN 1u
+RCLEARN SUMN CLEARN 1e15 noisy=0
+CCLEARN CLEARN OUTP 1u
+RDIVP SUMP DIVP 1e15 noisy=0
+CDIVP DIVP VSR 1u
+RDIVN SUMN DIVN 1e15 noisy=0
+CDIVN DIVN VSR 1u
+
 .control
 set num_threads=1
 save none
 
 * OPERATING POINT
-save v(outp) v(outn)
+save v(outp) v(outn) v(vocm)
 let lo = 0.0
 let hi = 1.0
 let hold = 0
@@ -82,7 +93,7 @@ repeat 30
   let hold = (lo + hi)/2
   alter VHOLD dc = $&hold
   op
-  if ( (v(outp) + v(outn))/2 > 0.55 )
+  if ( (v(outp) + v(outn))/2 > v(vocm) )
     let lo = hold
   else
     let hi = hold
@@ -112,13 +123,23 @@ let follower_gain = mag(v(wbp) - v(wbn))
 set closed_gain = "$&closed_gain"
 set follower_gain = "$&follower_gain"
 
+* SUMMING NODE AT RESET
+* Bus 300 fF, amplifier wire 10 fF and the input device's gate
+let summing_cap = 310f + @n.xamp.xota.xp1.nsg13_lv_pmos[cgg]
+set summing_cap = "$&summing_cap"
+
 * AMPLIFIER AND READ SWITCHES
-* Integration starts at 1 MHz. Slower disturbances on the summing nodes (leakage
-* noise integrating on Cf) are cleared by the reset every 50 ns.
+* The reset does not auto-zero the amplifier, so its noise is integrated from 10 kHz.
+let clear_r = 50n/400f
+let divider_r = clear_r*400f/(400f + $summing_cap)
+alter RCLEARP = $&clear_r
+alter RCLEARN = $&clear_r
+alter RDIVP = $&divider_r
+alter RDIVN = $&divider_r
 save all
 set amp_out = -1
 destroy all
-noise v(outp,outn) VRAP dec 20 1Meg 10G
+noise v(outp,outn) VRAP dec 20 10k 10G
 if ( length(onoise_total) = 1 )
   let amp_out = onoise_total
   set amp_out = "$&amp_out"
@@ -132,29 +153,38 @@ let write_bw = 1/(4*400f*write_r)
 set write_bw = "$&write_bw"
 set follower_out = -1
 destroy all
-noise v(wbp,wbn) VINP dec 20 1Meg $write_bw
+noise v(wbp,wbn) VINP dec 20 10k $write_bw
 if ( length(onoise_total) = 1 )
   let follower_out = onoise_total
   set follower_out = "$&follower_out"
 end
 
 * KT/C TERMS AND SUM
+* Every term is referred to the follower's input through both gains.
 if ( $amp_out < 0 or $follower_out < 0 )
   echo "error: a noise analysis returned nothing"
+  set failed = 1
+end
+if ( $closed_gain < 0.5 or $follower_gain < 0.5 )
+  echo "error: gains out of range"
   set failed = 1
 end
 if ( $failed = 0 )
   let boltzmann = 1.380649e-23
   let kt = boltzmann*$kelvin
-  let sampling_uv = 1e6*sqrt(2*kt/400f)
-  let reset_uv = 1e6*sqrt(2*kt*(400f + 310f))/400f
-  let amp_uv = 1e6*$amp_out/$closed_gain
+  let input_gain = $closed_gain*$follower_gain
+  let sampling_uv = 1e6*sqrt(2*kt/400f)/$follower_gain
+  let reset_uv = 1e6*sqrt(2*kt*(400f + $summing_cap))/400f/input_gain
+  let amp_uv = 1e6*$amp_out/input_gain
   let follower_uv = 1e6*$follower_out/$follower_gain
   let input_uv = sqrt(sampling_uv^2 + reset_uv^2 + amp_uv^2 + follower_uv^2)
   let temperature_c = $kelvin - 273.15
+  let summing_ff = $summing_cap*1e15
+  let write_bw_mhz = $write_bw/1e6
   echo "temperature_c = $&temperature_c"
   echo "closed_gain = $closed_gain"
-  let write_bw_mhz = $write_bw/1e6
+  echo "follower_gain = $follower_gain"
+  echo "summing_ff = $&summing_ff"
   echo "write_bw_mhz = $&write_bw_mhz"
   echo "sampling_uv = $&sampling_uv"
   echo "reset_uv = $&reset_uv"
