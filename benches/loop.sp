@@ -1,18 +1,16 @@
 kursa charge amplifier differential and common-mode loop gain
 
-* SUPPLY AND BIAS
+* SUPPLY AND REFERENCE
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-IIB IB VSS 10u
-RIB IB VSS 10Meg
-VSRS VSRS 0 0.05
-RSR VSRS VSR 100
-VOCS VOCS 0 0.55
-ROC VOCS VOCM 100
-VRAS VRAS 0 0.45
-RRA VRAS VRA 100
+IREF VDD IREF 10u
+RREF VDD IREF 10Meg
 VRST RST 0 0
 VRSTB RSTB 0 {vdd}
+
+* LEVELS
+* One kursa_bias feeds both copies of the amplifier, each from its own current output.
+XBIAS IREF IB2 IB VCMS VRA VSR VOCM VDD VSS kursa_bias
 
 * AMPLIFIER BROKEN AT THE OTA OUTPUT
 Xota SUMP SUMN OTAP OTAN CMCO VCMB IB VDD VSS kursa_ota
@@ -44,10 +42,8 @@ XNEXTN OUTN VSS cap_cmim w=25.77u l=25.77u
 * CLOSED-LOOP COPY
 Xamp CSUMP CSUMN COUTP COUTN RST RSTB CCMC VCMB2 IB2 VSR VDD VSS kursa_amp
 Xcmfb2 COUTP COUTN CCMC VOCM VCMB2 RST RSTB VDD VSS kursa_cmfb
-IIB2 IB2 VSS 10u
-RIB2 IB2 VSS 10Meg
-VRAP VRAPS VRAS dc 0 ac 0.5
-VRAN VRANS VRAS dc 0 ac 0.5 180
+VRAP VRAPS VRA dc 0 ac 0.5
+VRAN VRANS VRA dc 0 ac 0.5 180
 RRAP VRAPS VRAP2 100
 RRAN VRANS VRAN2 100
 XCRBP CSUMP VDD CPLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -83,7 +79,7 @@ set num_threads=1
 save none
 
 * OPERATING POINT
-save v(outp) v(outn)
+save v(outp) v(outn) v(vocm)
 let lo = 0.0
 let hi = 1.0
 let hold = 0
@@ -91,7 +87,7 @@ repeat 40
   let hold = (lo + hi)/2
   alter VHOLD dc = $&hold
   op
-  if ( (v(outp) + v(outn))/2 > 0.55 )
+  if ( (v(outp) + v(outn))/2 > v(vocm) )
     let lo = hold
   else
     let hi = hold
@@ -149,6 +145,16 @@ let closed = mag(v(coutp) - v(coutn))
 let gain_ota = (v(coutp) - v(coutn))/(v(csump) - v(csumn))
 let dc_gain_db = db(gain_ota[80])
 echo "dc_gain_db = $&dc_gain_db"
+* Gain times frequency at 10 MHz, on the single-pole slope, into the transfer load
+let gain_bw = mag(gain_ota)*frequency
+let gbw_hz = 1e30
+meas ac gbw_hz find gain_bw at=10e6
+if ( gbw_hz > 1e29 )
+  echo "error: gain-bandwidth not found"
+else
+  let gbw_mhz = gbw_hz/1e6
+  echo "gbw_mhz = $&gbw_mhz"
+end
 let closed_gain = closed[240]
 let closed_3db = closed_gain/sqrt(2)
 let closed_bw_hz = 1e30
