@@ -57,7 +57,7 @@ def shaper_sources(value, first_sample_edge, last):
 # ever skipped, so sample k sits in cell k mod 32, and the second pass writes into cells last
 # read (even) or last written by an unread sample (odd).
 LATENCY = 2
-PREROLL = 16
+PREROLL = 12
 ONE_CELL = [PREROLL + 2 * j for j in range(16)]
 THREE_CELL = [PREROLL + 32 + 6 * j for j in range(6)]
 
@@ -257,7 +257,7 @@ def clock(stop, pauses=()):
 RIPPLE_LEVELS = [300.0, -100.0, 100.0, -300.0]
 RIPPLE = 20.0                 # mV peak to peak
 RIPPLE_EDGE = 1.0
-RIPPLE_PASS = 10              # periods; even, because transfers start on even periods
+RIPPLE_PASS = 8               # periods; even, because transfers start on even periods
 RIPPLE_PHASES = [("sampling", 4.7), ("transfer", 21.5), ("strobe", 15.2), ("bp", 2.7)]
 
 
@@ -295,8 +295,10 @@ def ripple(outdir):
             sequence.read(index + 1, first + 2 + 2 * index)
     stop = rise(RIPPLE_PASS * (passes - 1) + 2 + 2 * len(RIPPLE_LEVELS)) + 5.0
     sequence.toggle_xfer(stop)
-    # each rippled pass starts just after the last strobe of the pass before it
-    starts = [(rise(RIPPLE_PASS * run - 1) + PERIOD / 2 + 1.0, phase)
+    # each rippled pass starts just after the last strobe of the pass before it, which ends the
+    # transfer that starts in the pass's period 2n and closes on the next clock
+    last_strobe = 2 * len(RIPPLE_LEVELS) + 1
+    starts = [(rise(RIPPLE_PASS * (run - 1) + last_strobe) + PERIOD / 2 + 1.0, phase)
               for run, (_, phase) in enumerate(RIPPLE_PHASES, start=1)]
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop), ripple_supply(starts, stop),
              *shaper_sources(value, 1, max(value)), *sequence.sources()]
@@ -385,7 +387,7 @@ def droop(outdir):
 
 # STARTUP: SUPPLY RAMP WITH THE CLOCK RUNNING AND NO CELL SELECTED
 RAMP = 1000.0
-AFTER_RAMP = 1000.0
+AFTER_RAMP = 600.0
 
 
 def startup(outdir):
