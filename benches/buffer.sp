@@ -1,7 +1,8 @@
 KURSA write buffer settling into one cell per side
 
 * SUPPLY AND LEVELS
-VSUP VDD 0 {vdd}
+* A 20 mV supply step with a 1 ns edge at 265 ns, once every cell is settled
+VSUP VDD 0 PWL(0 {vdd} 265n {vdd} 266n {vdd + 0.02})
 VSS VSS 0 0
 VCMS VCMS 0 0.3
 VRA VRA 0 0.45
@@ -57,7 +58,8 @@ XBUSN WBN VSS cap_cmim w=14.1u l=14.1u
 set num_threads=1
 save v(wbp) v(wbn) v(ap1) v(an1) v(bp1p) v(bn1p) v(ap2) v(an2) v(bp2p) v(bn2p) v(vdd)
 + @n.xbuf.xcsp.nsg13_lv_pmos[vdss] @n.xbuf.xcsn.nsg13_lv_pmos[vdss]
-tran 0.1n 260n 0 0.1n
++ @n.xbuf.xcsp.nsg13_lv_pmos[vds] @n.xbuf.xcsn.nsg13_lv_pmos[vds]
+tran 0.1n 290n 0 0.1n
 let missing = 0
 let cell1 = (v(ap1) - v(bp1p)) - (v(an1) - v(bn1p))
 let cell2 = (v(ap2) - v(bp2p)) - (v(an2) - v(bn2p))
@@ -89,12 +91,47 @@ let wb_max_v = wbp_high
 if wbn_high > wb_max_v
   let wb_max_v = wbn_high
 end
-let source_vds_min_v = v(vdd)[0] - wb_max_v
 meas tran vdsat_p find @n.xbuf.xcsp.nsg13_lv_pmos[vdss] at=250n
 meas tran vdsat_n find @n.xbuf.xcsn.nsg13_lv_pmos[vdss] at=30n
+meas tran vds_p find @n.xbuf.xcsp.nsg13_lv_pmos[vds] at=250n
+meas tran vds_n find @n.xbuf.xcsn.nsg13_lv_pmos[vds] at=30n
 let source_vdsat_v = vdsat_p
 if vdsat_n > vdsat_p
   let source_vdsat_v = vdsat_n
+end
+let source_vds_min_v = abs(vds_p)
+if abs(vds_n) < source_vds_min_v
+  let source_vds_min_v = abs(vds_n)
+end
+let margin_p = abs(vds_p) - abs(vdsat_p)
+let margin_n = abs(vds_n) - abs(vdsat_n)
+let source_margin_v = margin_p
+if margin_n < margin_p
+  let source_margin_v = margin_n
+end
+
+* GAIN OVER FULL SCALE
+* Bus difference at +300 mV against -300 mV, over the 600 mV between them
+let gain = ((wbp_high - wbn_low) - (wbp_low - wbn_high))/0.6
+
+* SUPPLY STEP
+* Worst excursion of the bus common mode and difference in the 25 ns after the step,
+* so any sampling instant that the step can meet is covered.
+let bus_cm = (v(wbp) + v(wbn))/2
+let bus_dm = v(wbp) - v(wbn)
+meas tran cm_before find bus_cm at=264.9n
+meas tran dm_before find bus_dm at=264.9n
+meas tran cm_max max bus_cm from=265n to=290n
+meas tran cm_min min bus_cm from=265n to=290n
+meas tran dm_max max bus_dm from=265n to=290n
+meas tran dm_min min bus_dm from=265n to=290n
+let bus_ripple_cm_mv = 1e3*abs(cm_max - cm_before)
+if abs(cm_min - cm_before) > abs(cm_max - cm_before)
+  let bus_ripple_cm_mv = 1e3*abs(cm_min - cm_before)
+end
+let bus_ripple_dm_mv = 1e3*abs(dm_max - dm_before)
+if abs(dm_min - dm_before) > abs(dm_max - dm_before)
+  let bus_ripple_dm_mv = 1e3*abs(dm_min - dm_before)
 end
 
 echo "write_error_read_mv = $&error_read"
@@ -104,5 +141,9 @@ echo "wb_min_v = $&wb_min_v"
 echo "wb_max_v = $&wb_max_v"
 echo "source_vds_min_v = $&source_vds_min_v"
 echo "source_vdsat_v = $&source_vdsat_v"
+echo "source_margin_v = $&source_margin_v"
+echo "gain = $&gain"
+echo "bus_ripple_cm_mv = $&bus_ripple_cm_mv"
+echo "bus_ripple_dm_mv = $&bus_ripple_dm_mv"
 .endc
 .end
