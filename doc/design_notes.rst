@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the column, with its cause
-and the fix that is now in the sources.
+Each entry is a failure met while building the column, with its cause and the fix that is
+now in the sources. Entries under "Corners and mismatch" come from closing the rows at every
+corner on the schematic.
 
 Simulation and benches
 ----------------------
@@ -65,13 +66,13 @@ Reads judged against unity gain
    15 mV from the column's transfer line fitted over all its reads, or when the fitted gain
    is outside 0.8 to 1.2. The follower's gain is still low and is listed for the next pass.
 
-Bench selects at a fixed delay (open)
+Bench selects at a fixed delay
    The benches that play the logic with sources (pedestal, ripple, settle, droop, startup)
-   switch their selects 2.5 ns after CLK. The drivers' read blanking window starts at about
+   switched their selects 2.5 ns after CLK. The drivers' read blanking window starts at about
    2.5 ns after the falling clock edge at ss_cold, so there RD closed twice in the settle
-   bench and the row has no figure at ss_cold. The fix is to take the bench selects from the
-   drivers' own CLKL, as the logic does; until then the cold-corner figures of those benches
-   are not trusted.
+   bench. The selects, XFER and VALID now come from flops clocked by the drivers' own CLKL,
+   with the logic's bridges and 200 Ohm, and the measurement fails a run in which RD closes
+   other than once before a read's strobe.
 
 Column bench over 30 minutes
    The first column bench ran 2.03 us of 40 MHz operation with a 0.2 ns maximum step and
@@ -140,3 +141,76 @@ Slow CMFB cold start
    With 40 fF of refresh against 80 fF of sense capacitance the switched-capacitor loop
    corrected only a third of the error per refresh and needed about 550 ns to reach 1%. The
    refresh capacitors are now 160 fF, which gives 250 ns at tt.
+
+Corners and mismatch
+--------------------
+
+Benches started at the typical corner's levels
+   settled_start.inc started the CMFB's control node at the tt replica level (0.365 V) with
+   the outputs at 0.55 V at every corner. At ss_cold the replica sits at 0.430 V, so the
+   output common mode climbed to 0.77 V and the first reads were taken inside the CMFB's cold
+   start. Each bench that plays the logic now searches, by a DC sweep, the level of a 1 GOhm
+   start source on the control node that puts the output common mode at the corner's own
+   VOCM, and the measurement rejects a read whose common mode lies more than 5 mV from VOCM.
+
+Start resistor to the replica rails the outputs
+   A first settled start tied the control node to VCMB through 1 GOhm. The leakage of the off
+   CMFB switches dropped 16 mV across it, and at the OTA's common-mode gain the outputs
+   started at 1.13 V, 0.58 V above VOCM, and took 350 ns to come back. The start source is
+   searched instead of tied to VCMB.
+
+The logic can't take a searched start
+   The column bench runs the logic through d_cosim, which can't run an operating-point search
+   before its transient. Its pattern writes 12 samples that are never read, so the CMFB is
+   refreshed for 300 ns before the first trigger, and then reads as before.
+
+Ripple in five transients
+   The ripple bench ran a clean transient and four rippled ones for every mismatch sample,
+   each with its own operating point and a rerun of the same writes. The bench now runs one
+   transient of five passes over the same four cells, with the supply's ripple switched on
+   and moved to the next phase just after the last strobe of each pass, and each pass is
+   eight clocks long, just what four reads at 20 MHz need.
+
+Outputs outside the cascodes' range at the slow corners
+   At full-scale output the low side put the NMOS cascodes in triode at ss_cold. The high side
+   left the PMOS cascodes 80 mV short at fs_hot, because VOCM sat 80 mV below the centre of the
+   usable range. The cascodes and loads were widened, and the loads' Vds is now set by a
+   0.5 um diode, so it tracks their Vdsat. VOCM now comes from a follower whose level follows
+   an NMOS Vgs and a share of VDD.
+
+Noise of currents integrating on Cf
+   Integrated from 10 kHz, the noise bench's DC paths gave the amplifier a noise gain near 100
+   below 20 kHz. They also let leakage noise from the off reset switch and the read-switch
+   gates integrate on Cf. The reset clears that charge every read, so in the noise run each Cf
+   gets 125 kOhm (a 50 ns time constant, the same variance as 25 ns of integration). Each
+   summing node gets the resistance that repeats the capacitive divider, so the amplifier's
+   own voltage noise keeps a noise gain of 1/beta down to 10 kHz.
+
+Loop and noise benches on ideal levels
+   Both benches used ideal VSR, VOCM and VRA sources and bench currents, which differ from
+   kursa_bias at the cold corners. Both now instantiate kursa_bias fed with a 10 uA
+   reference, and every noise term is referred to the input through the follower's gain, read
+   from the circuit, and the closed-loop gain.
+
+Follower gain of 0.94
+   The 0.13 um followers had a gds of 5% of their gm, and the 0.3 um current sources added
+   another 1.4%. The followers are now 1 um long, and the sources are 0.5 um long with a
+   170 Ohm rppd in each source. That gives a gain of 0.986 to 0.990 at every corner, with the
+   bus range and the sources' Vdsat unchanged.
+
+Follower noise over its budget
+   The current sources ran in weak inversion with a gm of 2.6 mS, above the followers'
+   1.4 mS, so they were the larger noise term over the write path's bandwidth. Degeneration
+   and a current of 130 uA at the same densities lowered the term. A 1.35 pF capacitor on
+   each bus now limits the followers' noise bandwidth. The term is now 72 to 92 uV, still over
+   its 50 uV budget.
+
+Wide followers lowered the bus
+   Followers of 2u x 640 um gave 72 uV, but they lowered the bus to 0.50 V. MW then settled
+   too slowly at the low level, and the write error reached 0.3 to 0.65 mV. The followers are
+   sized to keep the old Vsg of about 0.48 V.
+
+Bus capacitors slow the upward write
+   Only the source current pulls the bus up. With 2.4 pF per side, a full-scale step left 0.47
+   to 1.8 mV of write error, and 1.8 pF left 0.093 mV at fs_hot. The capacitors are 1.35 pF,
+   which leaves at most 0.032 mV.
