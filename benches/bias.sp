@@ -9,7 +9,8 @@ IREF 0 IREF PWL(0 0 1u 10u)
 * LOADS
 * Diodes like those of the buffer and the amplifier, each with a sense source.
 VSBUF VDD DBUF 0
-XDBUF IBUF IBUF DBUF DBUF sg13_lv_pmos w=8u l=0.3u m=6 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRBUF DBUF SBUF VSS rppd w=1u l=7.475u
+XDBUF IBUF IBUF SBUF DBUF sg13_lv_pmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 VSAMP VDD DAMP 0
 XDAMP IAMP IAMP DAMP DAMP sg13_lv_pmos w=8u l=0.3u m=6 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
