@@ -393,48 +393,58 @@ let margin[2] = tseln - tpbr
 let margin[3] = tpbf - tseln
 
 * read of cell 5, transfer from about 45 ns to 70 ns
+let tclkf1 = 0
+let tclkf2 = 0
 let trstf = 0
 let trdr = 0
 let tsmp = 0
 let trdf = 0
 let trstr = 0
-let tprr1 = 0
 let tprf1 = 0
 let tprr2 = 0
-let tprf2 = 0
 let trsf = 0
-let trsr = 0
+let tclklf = 0
+meas tran tclkf1 when v(clk)=$&vmid fall=1 from=40n
+meas tran tclkf2 when v(clk)=$&vmid fall=1 from=62n
 meas tran trstf when v(rst)=$&vmid fall=1 from=40n
 meas tran trdr when v(rd5)=$&vmid rise=1 from=40n
 meas tran tsmp when v(smp)=$&vmid fall=1 from=62n
 meas tran trdf when v(rd5)=$&vmid fall=1 from=62n
 meas tran trstr when v(rst)=$&vmid rise=1 from=62n
-meas tran tprr1 when v(xdrv.prn)=$&vmid rise=1 from=40n
 meas tran tprf1 when v(xdrv.prn)=$&vmid fall=1 from=40n
-meas tran tprr2 when v(xdrv.prn)=$&vmid rise=1 from=65n
-meas tran tprf2 when v(xdrv.prn)=$&vmid fall=1 from=65n
+meas tran tprr2 when v(xdrv.prn)=$&vmid rise=1 from=62n
 meas tran trsf when v(rseln5)=$&vmid fall=1 from=40n
-meas tran trsr when v(rseln5)=$&vmid rise=1 from=65n
-if trstf = 0 or trdr = 0 or tsmp = 0 or trdf = 0 or trstr = 0
+meas tran tclklf when v(clkl)=$&vmid fall=1 from=40n
+if tclkf1 = 0 or tclkf2 = 0 or trstf = 0 or trdr = 0 or tsmp = 0 or trdf = 0 or trstr = 0
   echo "error: read edges not found"
   let missing = 1
 end
-if tprr1 = 0 or tprf1 = 0 or tprr2 = 0 or tprf2 = 0 or trsf = 0 or trsr = 0
+if tprf1 = 0 or tprr2 = 0 or trsf = 0 or tclklf = 0
   echo "error: read windows not found"
   let missing = 1
 end
 let smp_to_rd = (trdf - tsmp)*1e9
 let smp_to_rst = (trstr - tsmp)*1e9
 let rst_to_rd = (trdr - trstf)*1e9
-let rmargin = vector(4)
-let rmargin[0] = trsf - tprr1
-let rmargin[1] = tprf1 - trsf
-let rmargin[2] = trsr - tprr2
-let rmargin[3] = tprf2 - trsr
+let rd_to_smp = (tsmp - trdr)*1e9
+let clkl_fall_delay = (tclklf - tclkf1)*1e9
+
+* The read select moves with XFER, so its only margin is to the end of the
+* blanking that RST holds. At the end of a transfer XFER and the select both
+* open RD, and neither can glitch it.
 let clkl_margin = vecmin(margin)*1e9
-if vecmin(rmargin)*1e9 < clkl_margin
-  let clkl_margin = vecmin(rmargin)*1e9
+let read_margin = (tprf1 - trsf)*1e9
+if read_margin < clkl_margin
+  let clkl_margin = read_margin
 end
+
+* blanking windows against CLK
+let bp_blank_start = (tpbr - tclk)*1e9
+let bp_blank_end = (tpbf - tclk)*1e9
+let wr_blank_start = (tpwf - tclk)*1e9
+let wr_blank_end = (tpwr - tclk)*1e9
+let rd_blank_start = (tprr2 - tclkf2)*1e9
+let rd_blank_end = (tprf1 - tclkf1)*1e9
 
 * gate-line edges, 10 to 90 percent
 let edges = vector(8)
@@ -485,7 +495,15 @@ if missing = 0
   echo "smp_to_rst_ns = $&smp_to_rst"
   echo "rst_to_rd_ns = $&rst_to_rd"
   echo "clkl_margin_ns = $&clkl_margin"
+  echo "rd_to_smp_ns = $&rd_to_smp"
   echo "clkl_delay_ns = $&clkl_delay"
+  echo "clkl_fall_delay_ns = $&clkl_fall_delay"
+  echo "bp_blank_start_ns = $&bp_blank_start"
+  echo "bp_blank_end_ns = $&bp_blank_end"
+  echo "wr_blank_start_ns = $&wr_blank_start"
+  echo "wr_blank_end_ns = $&wr_blank_end"
+  echo "rd_blank_start_ns = $&rd_blank_start"
+  echo "rd_blank_end_ns = $&rd_blank_end"
   echo "edge_max_ns = $&edge_max"
   echo "supply_ua = $&supply_ua"
 end

@@ -16,7 +16,7 @@ XIN2 CKB D02 VDD VSS kursa_drivers_inv wn=1u wp=2u
 * DELAY LINE
 * Six stages of 0.45 to 1 ns each at tt, so a clock edge sets off few events. L is
 * 0.3 um because with 0.4 um stages the operating point failed to converge at ss_cold.
-XS1 D02 ND12 VDD VSS kursa_drivers_stage side=10.8u
+XS1 D02 ND12 VDD VSS kursa_drivers_stage side=11.1u       ; WR opens 0.8 ns after BP at ff_hot
 XS2 ND12 S2 VDD VSS kursa_drivers_stage side=5.9u
 XS3 S2 ND25 VDD VSS kursa_drivers_stage side=5.9u
 XS4 ND25 S4 VDD VSS kursa_drivers_stage side=6.6u
@@ -28,9 +28,12 @@ XPBX D02 ND40 PBX VDD VSS kursa_drivers_nand wn=2u wp=2u
 XPBN PBX PBN VDD VSS kursa_drivers_inv wn=8u wp=16u nf=2      ; 0.4 pF of NOR inputs and wire
 XPWX ND12 D45 PWX VDD VSS kursa_drivers_nor wn=2u wp=8u
 XPW PWX PW VDD VSS kursa_drivers_inv wn=12u wp=24u nf=3       ; 0.65 pF of NAND inputs and wire
-XPRX ND12 D45 PRX VDD VSS kursa_drivers_nand wn=3u wp=3u
-XPRN PRX PRN VDD VSS kursa_drivers_inv wn=8u wp=16u nf=2      ; 0.5 pF of NOR inputs and wire
-XCLKL ND25 CLKL VDD VSS kursa_drivers_inv wn=1u wp=2u
+XCLKL NDE ND25 CLKL VDD VSS kursa_drivers_nor wn=1u wp=4u
+
+* EARLY TAP
+* CLKL rises on ND25 but falls on this short stage, so XFER and the read selects
+* change soon after the falling clock edge and RD can close early in the transfer.
+XSE D02 NDE VDD VSS kursa_drivers_stage side=5u         ; CLKL falls 0.5 to 1.1 ns after CLK
 
 * CELL LINES
 XL0 WSEL0 WSELN0 RSELN0 PBN PW PRN BP0 WRN0 WR0 RD0 VDD VSS kursa_drivers_line
@@ -73,6 +76,15 @@ XRST XFERD RST VDD VSS kursa_drivers_inv wn=4u wp=8u                 ; 100 fF of
 XRSTB XFERB RSTB VDD VSS kursa_drivers_inv wn=4u wp=8u
 XSMX VALID CLK SMPB VDD VSS kursa_drivers_nand wn=2u wp=2u
 XSMP SMPB SMP VDD VSS kursa_drivers_inv wn=2u wp=4u
+
+* READ ENABLE
+* RD closes a fixed delay after RST opens, taken from RST itself so that the order
+* holds at every corner, and opens as soon as XFER falls. The logic moves the read
+* selects together with XFER, so they settle while RD is still held open.
+XRD1 RST RSTDB VDD VSS kursa_drivers_stage side=6u      ; RD closes 0.7 ns after RST at ff_hot
+XRD2 RSTDB RSTD VDD VSS kursa_drivers_inv wn=1u wp=2u
+XPRX XFERB RSTD PRX VDD VSS kursa_drivers_nor wn=2u wp=8u
+XPRN PRX PRN VDD VSS kursa_drivers_inv wn=8u wp=16u nf=2      ; 0.5 pF of NOR inputs and wire
 
 * WIRE LOADS
 XCWPB PBN VSS cap_cmim w=8u l=8u                               ; 100 fF along the column
