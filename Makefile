@@ -7,6 +7,7 @@ CONFIG := signoff/kursa.toml
 all: rtl pattern
 
 -include rtl/rtl.mk
+-include crossings/crossings.mk
 
 # SET-UP
 deps:

@@ -81,7 +81,11 @@ XSMP SMPB SMP VDD VSS kursa_drivers_inv wn=2u wp=4u
 * RD closes a fixed delay after RST opens, taken from RST itself so that the order
 * holds at every corner, and opens as soon as XFER falls. The logic moves the read
 * selects together with XFER, so they settle while RD is still held open.
-XRD1 RST RSTDB VDD VSS kursa_drivers_stage side=6u      ; RD closes 0.7 ns after RST at ff_hot
+* The delay is a poly RC rather than a gate stage because the amplifier needs the
+* most time after RST at the fast corners, where gates are quickest.
+XRDR RST RSTF VSS rppd w=1u l=77u                        ; 20 kOhm
+XRDC RSTF VSS cap_cmim w=6u l=6u                         ; 1.1 ns from RST to RD at ff_hot, 2.1 ns at ss_cold
+XRD1 RSTF RSTDB VDD VSS kursa_drivers_inv wn=1u wp=2u
 XRD2 RSTDB RSTD VDD VSS kursa_drivers_inv wn=1u wp=2u
 XPRX XFERB RSTD PRX VDD VSS kursa_drivers_nor wn=2u wp=8u
 XPRN PRX PRN VDD VSS kursa_drivers_inv wn=8u wp=16u nf=2      ; 0.5 pF of NOR inputs and wire

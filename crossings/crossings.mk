@@ -1,0 +1,17 @@
+CROSSINGS_CONFIG  := crossings/kursa_crossings.toml
+CROSSINGS_CORNERS := x_ss_cold_tm,x_ff_hot_lv,x_ss_cold_bcs,x_ff_hot_wcs
+CROSSINGS_OUT     := build/crossings
+
+# Each block's shortest bench; headroom joins the amplifier's once the project has it.
+CROSSINGS_BENCHES := drivers buffer bias loop settle \
+  $(shell grep -q '^name = "headroom"' $(CONFIG) && echo headroom)
+
+.PHONY: crossings
+
+# OUTSIDE CI
+# Two runs at a time. The table is printed even when a row is missed, and the exit status
+# is signoff's.
+crossings: all
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \
+	  -j 2 --out $(CROSSINGS_OUT); status=$$?; \
+	  cat $(CROSSINGS_OUT)/spec/table.md; exit $$status
