@@ -11,13 +11,13 @@ let coarse_level = -1
 let start_level = -1
 
 * COARSE, THEN FINE SWEEP
-dc vstart 0.2 0.7 10m
+dc vstart 0.2 0.7 20m
 let offset = (v(outp) + v(outn)) / 2 - v(xcol.vocm)
 meas dc coarse_level when offset=0
 if ( coarse_level > 0 )
-  let low = coarse_level - 10m
-  let high = coarse_level + 10m
-  dc vstart $&low $&high 0.2m
+  let low = coarse_level - 20m
+  let high = coarse_level + 20m
+  dc vstart $&low $&high 0.5m
   let offset = (v(outp) + v(outn)) / 2 - v(xcol.vocm)
   meas dc start_level when offset=0
 end
