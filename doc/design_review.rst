@@ -4,9 +4,14 @@ Design review
 The column plan was read by reviewers who had only the requirements and the plan, and who
 worked concrete cases through it by hand. A second read of the plan and the specification
 added five cases (R1 to R5). Every case below held for the plan as it was read. The fix is
-in the first-cut circuits and logic, and the last column names the bench or test that
-covers it. Results are from the schematic at the typical corner unless a row says more, and
-each names its run in the table of results in the README.
+in the circuits and logic, and the last column names the bench or test that covers it.
+Results of F1 to F10 and R1 to R5 are from the schematic at the typical corner unless a row
+says more, from the first cut's whole run.
+
+The first whole-column cut was then read and run by a reviewer who had no part in its
+design, and who worked the cases C1 to C8 through the netlists with short single-bench runs.
+Their results, in the second table, come from the whole ``signoff run`` recorded in
+doc/ci_budget.rst, on the schematic with estimated wire loads, at the worst corner.
 
 .. list-table::
    :header-rows: 1

@@ -239,9 +239,10 @@ def test_ripple_missing_pass_fails(tmp_path):
 SETTLE_NAMES = ["time", "vout", "vcm", "vocm", "smp", "rd0", "rd1", "rd2", "vra"]
 
 
-def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9):
+def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9, second_tau=None):
     """A normal read on rd2 with its strobe window after RD closes, then a first-order transfer
-    on rd0 and a mirror one on rd1."""
+    on rd0 and a mirror one on rd1, with its own time constant if second_tau is given."""
+    second_tau = second_tau or tau
     normal, first = 10e-9, 60e-9
     second = first + 230e-9
     rows, t = [], 0.0
@@ -257,7 +258,7 @@ def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9):
         elif t < second:
             vout = final * (1 - math.exp(-(t - first) / tau))
         else:
-            vout = -final * (1 - math.exp(-(t - second) / tau))
+            vout = -final * (1 - math.exp(-(t - second) / second_tau))
         rows.append((t, vout, 0.55, 0.55, smp, rd0, rd1, rd2, 0.45))
         t += step
     return rows
@@ -272,6 +273,12 @@ def test_settle_error_of_a_first_order_step(tmp_path):
     assert figures["strobe_error_pct"] == pytest.approx(100 * math.exp(-22 / 4), rel=0.05)
     write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=2e-9))
     assert measure.settle(tmp_path)["error_pct"] == pytest.approx(100 * math.exp(-10), rel=0.05)
+
+
+def test_settle_takes_the_slower_read_in_either_order(tmp_path):
+    for first, second in ((4e-9, 2e-9), (2e-9, 4e-9)):
+        write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=first, second_tau=second))
+        assert measure.settle(tmp_path)["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
 
 
 def test_settle_strobe_before_20_ns_reads_a_larger_error(tmp_path):
