@@ -255,8 +255,10 @@ def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9, second_tau=None):
             vout = 0.1
         elif t < first:
             vout = 0.0
-        elif t < second:
+        elif t < first + 200e-9:
             vout = final * (1 - math.exp(-(t - first) / tau))
+        elif t < second:
+            vout = 0.0                                    # reset between the reads
         else:
             vout = -final * (1 - math.exp(-(t - second) / second_tau))
         rows.append((t, vout, 0.55, 0.55, smp, rd0, rd1, rd2, 0.45))
