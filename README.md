@@ -72,7 +72,9 @@ d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`):
 | `make column` | builds the logic and the bench inputs, then runs the column bench at the typical corner |
 | `make test` | installs pytest if it is missing, runs the project's own tests, then `signoff run signoff/kursa.toml` |
 
-`make test` is what `.ci/run` calls.
+`make test` is what `.ci/run` calls. `make crossings` runs each block's shortest bench at the
+crossings of process, supply, temperature and passives that the locked corners leave out; it
+is not part of CI, and doc/crossings.rst records its results.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and
 tested on its own (`signoff help`). It runs the benches at the corners of the locked limits
@@ -100,25 +102,30 @@ Ports that differ from the plan, and why:
 | kursa_array WRN0-31 | added | MW is a PMOS, so its gate line is active low, and the dummy on plate A takes the complement WR |
 | kursa_amp VCMB | output of the amplifier, not of kursa_bias | it is a replica of the amplifier's own CMFB-controlled source and must track its current density |
 | kursa_bias IBUF, IAMP | named current outputs | each sinks 10 uA from the buffer's or the amplifier's own bias diode |
-| kursa_drivers WSEL, WSELN, RSELN, XFER, VALID, CLKL | the logic's selects and phases | the drivers combine one-hot selects with their own phase windows, and clock the logic with CLKL, CLK delayed by about 2.5 ns, so every select changes inside a blanking window |
+| kursa_drivers WSEL, WSELN, RSELN, XFER, VALID, CLKL | the logic's selects and phases | the drivers combine one-hot selects with their own phase windows, and clock the logic with CLKL, which rises about 2.8 ns after CLK and falls about 0.7 ns after it at tt, so every select changes inside a blanking window |
 | kursa_column SMP | added | the next stage's sampling strobe, VALID and CLK, which ends before RD opens and before RST closes |
 | kursa_column AVDD | supply renamed | on an instance line of about 100 nodes, ngspice's parameter substitution turns a node named like the parameter vdd into a new node |
 
 ## Timing of a clock period
 
-CLK runs at 40 MHz. Times are at tt from the drivers bench; only their order must hold at
-every corner, and the drivers bench checks it.
+CLK runs at 40 MHz. Times are at tt from the drivers bench; only their order and the read
+window must hold at every corner, and the drivers bench checks both.
 
 | Edge | Time |
 |---|---|
-| BP of the sampling cell low (sampling instant) | CLK rise + 0.3 ns |
+| BP of the sampling cell low (sampling instant) | CLK rise + 0.4 ns |
 | WR of the sampling cell open | 1.1 ns later |
 | CLKL rise, write selects move | CLK rise + 2.8 ns |
-| next cell's BP and WR closed | CLK rise + 4.4 ns |
-| SMP low, the next stage samples | CLK fall + 0.2 ns |
-| RD open | CLK fall + 2.3 ns |
-| RST closed | CLK fall + 4.2 ns |
-| RST open, then RD closed | start of the next transfer period |
+| next cell's BP closed, then its WR | CLK rise + 4.6 ns, + 5.0 ns |
+| SMP low, the next stage samples | CLK fall + 0.14 ns |
+| CLKL fall, XFER and read selects move | CLK fall + 0.7 ns |
+| RD open | CLK fall + 1.4 ns |
+| RST closed (reset period) or open (transfer period) | CLK fall + 1.4 to 1.5 ns |
+| RD closed, in a transfer period | 1.45 ns after RST opens, CLK fall + 2.9 ns |
+
+RD closes a poly RC delay after RST opens, taken from RST itself, so the order holds at every
+corner, and the next stage samples 22.3 ns after RD closes at tt (21.2 ns at ss_cold, the
+least of the five corners).
 
 A read takes two clock periods, a reset period (RST high) and a transfer period (RD high).
 The logic toggles XFER every clock whether or not a read is queued, so the amplifier and its
@@ -135,8 +142,9 @@ A sample at latency L is intact only if at most 31 - L cells were skipped since 
 
 In the column bench the logic runs in ngspice through d_cosim on Icarus, with one input and
 one output vector, and its outputs reach the drivers through 200 Ohm. `make rtl` builds it.
-The logic can run one analysis per ngspice process, so benches that repeat an analysis
-(ripple) play the logic with bench sources.
+The logic can't run an operating-point search before its transient, nor a transfer with the
+clock stopped, so the other whole-column benches play the logic with flops clocked by the
+drivers' own CLKL (benches/player.inc), through the same bridges and 200 Ohm.
 
 ## Layout of the repository
 
@@ -145,6 +153,7 @@ The logic can run one analysis per ngspice process, so benches that repeat an an
 | spice/ | one block a file |
 | rtl/ | the pointer logic, its d_cosim top and its make rules |
 | benches/ | ngspice decks, the measurement code that turns their records into figures, and the generator of their inputs |
-| tests/ | tests of the measurement code; tests/rtl holds the logic's Icarus benches; tests/cases holds the bench inputs that benches/make_pattern.py generates |
+| tests/ | tests of the measurement code; tests/rtl holds the logic's Icarus benches; tests/cases holds the bench inputs that benches/make_pattern.py generates; tests/faults holds the planted faults |
 | signoff/ | the configuration, the copy of the locked limits and the list of open items |
-| doc/ | design review, design notes, CI budget |
+| crossings/ | the configuration and make rules of the crossings that run outside CI |
+| doc/ | design review, design notes, CI budget, crossings |
