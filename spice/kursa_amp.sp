@@ -13,9 +13,19 @@ XNM VCP VCMB VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68
 XPVC VCP VCP VDD VDD sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the loads keep about 40 mV over Vdsat at ss_cold, fs_hot and tt
 
 * REPLICA
-XPR1 VCMB IB VDD VDD sg13_lv_pmos w=5.54u l=0.5u as=1.884p ad=1.884p ps=11.76u pd=11.76u ; half tail over 13
-XPR2 VCMB VBL VDD VDD sg13_lv_pmos w=3.69u l=0.5u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; load over 13
-XNR VCMB VCMB VSS VSS sg13_lv_nmos w=2.85u l=0.5u as=0.969p ad=0.969p ps=6.38u pd=6.38u m=2 ; folding source over 13, same finger width
+* One thirteenth of a half amplifier, with every device at the core's Vds, so that VCMB is the
+* gate level the folding sources need at the core's own operating point. Its folding node is
+* held by its own boost, as the core's, and its input device sees the summing nodes.
+XPR1 TAILR IB VDD VDD sg13_lv_pmos w=5.54u l=0.5u as=1.884p ad=1.884p ps=11.76u pd=11.76u ; half tail over 13
+XPRP FOLDR SUMP TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u ; input device over 13, half on each summing node
+XPRN FOLDR SUMN TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u
+XPR2 LOADR VBL VDD VDD sg13_lv_pmos w=3.69u l=0.5u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; load over 13
+XPKR VCMB VCP LOADR VDD sg13_lv_pmos w=9.85u l=0.5u as=3.349p ad=3.349p ps=20.38u pd=20.38u ; cascode over 13
+XNKR VCMB VCNR FOLDR VSS sg13_lv_nmos w=3.69u l=0.3u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; cascode over 13, in triode at the low VCMB
+XNR FOLDR VCMB VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=2 ; both folding sources over 13
+XNAR VCNR FOLDR VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the core's boost device at its current
+XPAR VCNR IB VDD VDD sg13_lv_pmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u m=2
+XCAR VCNR VSS cap_cmim w=11.5u l=11.5u
 XDVCMB VCMB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF, holds VCMB against the CMFB refresh
 
 * INPUT PAIR
