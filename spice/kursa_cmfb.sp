@@ -9,20 +9,23 @@ XREFRESHP HIGHP LOWP cap_cmim w=10.27u l=10.27u ; 160 fF, twice the sense capaci
 XREFRESHN HIGHN LOWN cap_cmim w=10.27u l=10.27u
 
 * REFRESH SWITCHES
+* The low plates sit near VCMB, where a PMOS barely conducts, so they have small NMOS switches
+* alone. Their channel charge shifts the read common mode, by 6 mV at ff_hot with 1u/0.5u
+* gates; 0.13 um ones left a 10 ns tail in the transfer at ss_cold.
 XN1 HIGHP RSTD VOCM VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP1 HIGHP RSTBD VOCM VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN2 LOWP RST VCMB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN2 LOWP RST VCMB VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN3 HIGHN RSTD VOCM VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP3 HIGHN RSTBD VOCM VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN4 LOWN RST VCMB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN4 LOWN RST VCMB VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * TRANSFER SWITCHES
 XN5 HIGHP RSTBD OUTP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP5 HIGHP RSTD OUTP VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN6 LOWP RSTB CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN6 LOWP RSTB CMC VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN7 HIGHN RSTBD OUTN VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP7 HIGHN RSTD OUTN VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN8 LOWN RSTB CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XN8 LOWN RSTB CMC VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * HIGH-SIDE DELAY
 * Every switch on the high plates runs about 0.6 ns behind RST, so the low plates open first
