@@ -21,7 +21,7 @@ XPRP FOLDR SUMP TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=
 XPRN FOLDR SUMN TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u
 XPR2 LOADR VBL VDD VDD sg13_lv_pmos w=3.69u l=0.5u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; load over 13
 XPKR VCMB VCP LOADR VDD sg13_lv_pmos w=9.85u l=0.5u as=3.349p ad=3.349p ps=20.38u pd=20.38u ; cascode over 13
-XNKR VCMB VCNR FOLDR VSS sg13_lv_nmos w=3.69u l=0.3u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; cascode over 13, in triode at the low VCMB
+XNKR VCMB VCNR FOLDR VSS sg13_lv_nmos w=3.69u l=0.3u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; cascode over 13, its drain at VCMB rather than the output level
 XNR FOLDR VCMB VSS VSS sg13_lv_nmos w=2.975u l=0.5u as=1.012p ad=1.012p ps=6.63u pd=6.63u m=2 ; both folding sources over 13, less 0.8% against the charge of the CMFB switches
 XNAR VCNR FOLDR VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the core's boost device at its current
 XPAR VCNR IB VDD VDD sg13_lv_pmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u m=2
