@@ -13,7 +13,7 @@ XNM VCP VCMB VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68
 XPVC VCP VCP VDD VDD sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the loads keep about 40 mV over Vdsat at ss_cold, fs_hot and tt
 
 * REPLICA
-* One thirteenth of a half amplifier, with every device at the core's Vds, so that VCMB is the
+* One thirteenth of a half amplifier, with every device but the cascodes at the core's Vds, so that VCMB is the
 * gate level the folding sources need at the core's own operating point. Its folding node is
 * held by its own boost, as the core's, and its input device sees the summing nodes.
 XPR1 TAILR IB VDD VDD sg13_lv_pmos w=5.54u l=0.5u as=1.884p ad=1.884p ps=11.76u pd=11.76u ; half tail over 13
