@@ -214,3 +214,41 @@ Bus capacitors slow the upward write
    Only the source current pulls the bus up. With 2.4 pF per side, a full-scale step left 0.47
    to 1.8 mV of write error, and 1.8 pF left 0.093 mV at fs_hot. The capacitors are 1.35 pF,
    which leaves at most 0.032 mV.
+
+Read common mode set by the order of the CMFB switches
+   The drivers' RSTB rises about 30 ps before RST falls. The high plates of the refresh
+   capacitors met the outputs while the low plates still sat on VCMB, so they took up the
+   reset-period output level, and the read common mode settled 6 to 10 mV above VOCM. The
+   high-plate switches now run from RST and RSTB through a 12.5 kOhm and 38 fF delay, so the
+   low plates always open first.
+
+Charge of the CMFB low-plate switches
+   With 1u/0.5u transmission gates on the low plates, the switches' channel charge moved the
+   read common mode by up to 6 mV at ff_hot. At VCMB the PMOS barely conducts, so the low
+   plates now have 0.5u/0.3u NMOS switches alone. Switches 0.13 um long cut the charge further
+   but left a 10 ns common-mode tail in the transfer at ss_cold.
+
+Replica away from the core's operating point
+   The replica's load saw about 0.8 V of Vds where the core's loads see 0.2 V, and its folding
+   source sat at VCMB instead of the folding node, so the CMC level that the core needed was
+   2.5 to 4.7 mV from VCMB. The replica is now one thirteenth of a half amplifier (tail, input
+   device on the summing nodes, load, PMOS and NMOS cascodes, and a copy of the boost that
+   holds its folding node). Its folding source is 0.8% narrower than a thirteenth, which
+   lowers the read common mode by about 1.5 mV and offsets the switches' remaining charge.
+
+Read taken before 20 ns
+   RD closed on the delay line's last tap, 8.2 ns after the falling edge at ss_cold, so the
+   next stage sampled 17.0 ns after RD closed. RD is now held open while XFER is low and
+   closes a poly RC delay after RST opens. CLKL falls on a short early tap, so XFER and the
+   read selects move within about 1 ns of the falling edge. RD to the end of SMP is now
+   21.2 ns at ss_cold and at least 21.4 ns at the crossings.
+
+Gate delay from RST to RD too short at the fast corners
+   A gate stage gave 0.7 ns from RST to RD at ff_hot and 1.55 ns at ss_cold. At 0.7 ns the
+   settle bench read 2.1% at ff_hot, because the amplifier and its CMFB were still recovering
+   from the RST edge. A 20 kOhm rppd into 54 fF spreads less between corners, 1.1 ns at ff_hot
+   and 2.1 ns at ss_cold.
+
+BP to WR shrank when the read gate left ND12
+   With the read gate's input gone, ND12 was lighter and BP to WR at ff_hot fell from 0.809
+   to 0.773 ns. XS1 grew from 10.8 to 11.1 um, which gives 0.807 ns.
