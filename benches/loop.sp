@@ -34,8 +34,12 @@ XRAN PLATEAN VDD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 XCN PLATEBN PLATEAN cap_cmim w=16.27u l=16.27u
 
 * BUS AND NEXT STAGE
-XBUSP SUMP VSS cap_cmim w=14.09u l=14.09u
-XBUSN SUMN VSS cap_cmim w=14.09u l=14.09u
+* The array's own estimate of the summing bus: 150 fF of wire and the other 31 cells'
+* read switches, off, with their plates B near VCMS
+CBUSP SUMP VSS 150f
+CBUSN SUMN VSS 150f
+XIDLEP SUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
+XIDLEN SUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XNEXTP OUTP VSS cap_cmim w=25.77u l=25.77u
 XNEXTN OUTN VSS cap_cmim w=25.77u l=25.77u
 
@@ -52,8 +56,10 @@ XCCP CPLATEBP CPLATEAP cap_cmim w=16.27u l=16.27u
 XCRBN CSUMN VDD CPLATEBN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCRAN CPLATEAN VDD VRAN2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCN CPLATEBN CPLATEAN cap_cmim w=16.27u l=16.27u
-XCBUSP CSUMP VSS cap_cmim w=14.09u l=14.09u
-XCBUSN CSUMN VSS cap_cmim w=14.09u l=14.09u
+CCBUSP CSUMP VSS 150f
+CCBUSN CSUMN VSS 150f
+XCIDLEP CSUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
+XCIDLEN CSUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XCNEXTP COUTP VSS cap_cmim w=25.77u l=25.77u
 XCNEXTN COUTN VSS cap_cmim w=25.77u l=25.77u
 

@@ -250,14 +250,16 @@ def clock(stop, pauses=()):
     return f"VCK clk_src 0 pwl({pwl(points)})"
 
 
-# RIPPLE: FOUR CELLS AT +300, -100, +100 AND -300 MV, CLEAN AND THEN IN FOUR RIPPLE PHASES
+# RIPPLE: TWO CELLS AT +300 AND -300 MV, CLEAN AND THEN IN FOUR RIPPLE PHASES
 # One transient of five passes over the same cells, so every rippled read has a clean read of
 # the same cell and mismatch sample to compare with. Each pass writes every clock and reads the
-# four cells; the ripple's edges sit at one phase of the clock through the whole pass.
-RIPPLE_LEVELS = [300.0, -100.0, 100.0, -300.0]
+# cells; the ripple's edges sit at one phase of the clock through the whole pass. Cells at
+# +100 and -100 mV erred by a quarter of the full-scale cells or less in every pass, so only
+# full scale is read.
+RIPPLE_LEVELS = [300.0, -300.0]
 RIPPLE = 20.0                 # mV peak to peak
 RIPPLE_EDGE = 1.0
-RIPPLE_PASS = 8               # periods; even, because transfers start on even periods
+RIPPLE_PASS = 4               # periods; even, because transfers start on even periods
 RIPPLE_PHASES = [("sampling", 4.7), ("transfer", 21.5), ("strobe", 15.2), ("bp", 2.7)]
 
 

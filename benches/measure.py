@@ -238,7 +238,7 @@ def pedestal(folder, cells_in_array=32):
 RIPPLE_PHASES = ["sampling", "transfer", "strobe", "bp"]
 
 
-def ripple(folder, cells=4):
+def ripple(folder, cells=2):
     """One clean pass over the cells, then one pass for each ripple phase, in one record."""
     reads, _, _ = strobe_reads(folder, "ripple.dat", cells * (1 + len(RIPPLE_PHASES)), logic=False)
     clean = reads[:cells]

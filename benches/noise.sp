@@ -28,8 +28,12 @@ XRAN PLATEAN VDD VRAN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 XCN PLATEBN PLATEAN cap_cmim w=16.27u l=16.27u
 
 * BUS AND NEXT STAGE
-XBUSP SUMP VSS cap_cmim w=14.09u l=14.09u
-XBUSN SUMN VSS cap_cmim w=14.09u l=14.09u
+* The array's own estimate of the summing bus: 150 fF of wire and the other 31 cells'
+* read switches, off, with their plates B near VCMS
+CBUSP SUMP VSS 150f
+CBUSN SUMN VSS 150f
+XIDLEP SUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
+XIDLEN SUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XNEXTP OUTP VSS cap_cmim w=25.77u l=25.77u
 XNEXTN OUTN VSS cap_cmim w=25.77u l=25.77u
 
@@ -124,8 +128,10 @@ set closed_gain = "$&closed_gain"
 set follower_gain = "$&follower_gain"
 
 * SUMMING NODE AT RESET
-* Bus 300 fF, amplifier wire 10 fF and the input device's gate
-let summing_cap = 310f + @n.xamp.xota.xp1.nsg13_lv_pmos[cgg]
+* Bus wire 150 fF, amplifier wire 10 fF, the idle read switches' drain junctions and gate
+* overlaps, and the input device's gate
+let idle_cap = @n.xidlep.nsg13_lv_nmos[cjd] + @n.xidlep.nsg13_lv_nmos[cgdol]
+let summing_cap = 160f + idle_cap + @n.xamp.xota.xp1.nsg13_lv_pmos[cgg]
 set summing_cap = "$&summing_cap"
 
 * AMPLIFIER AND READ SWITCHES

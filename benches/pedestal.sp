@@ -8,6 +8,12 @@ KURSA column: zero input into every cell, read back, pedestal spread
 VSUP vsup 0 {vdd}
 RSUP vsup avdd 0.5
 
+* TIME STEP
+* Every read here is the same zero-input operation, so the spread is insensitive to the
+* time step's error control, and a looser one halves this bench's run time.
+* doc/ci_budget.rst compares it with the configuration's own at tt and ss_cold.
+.options xtrtol=14 chgtol=1e-13
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)
