@@ -1,113 +1,119 @@
 CI budget
 =========
 
-Every figure below is the wall time of one ngspice run in one whole ``signoff run
-signoff/kursa.toml`` of the first cut, on this project's 8-core machine with eight runs at a
-time, so it is close to the run's CPU time. Pedestal and ripple have three mismatch samples
-at each corner, and their entry is the sum of the three.
+CI runs ``make test``: the project's own tests, then one whole ``signoff run
+signoff/kursa.toml`` on the 8-core machine, eight ngspice runs at a time, one thread each.
+Every figure is the wall time of one run in that whole run. Pedestal and ripple have three
+mismatch samples at each corner, and their entry is the sum of the three.
 
-Core-minutes per bench and corner
----------------------------------
+A bench's cost is its transistor count times its Newton iterations. One PSP evaluation
+through OSDI costs about 12 us here and the column holds about 900 transistors, so every
+iteration costs about 11 ms whether the devices move or not. A clock period with its edges
+takes about 110 time points and four iterations a point, so a microsecond of 40 MHz
+operation costs four to six minutes of one core. The figures below come from the run named
+in the README's results.
+
+Minutes per bench and corner
+----------------------------
+
+RUN_TABLE
+
+Time-step control
+-----------------
+
+ngspice lowers trtol from 7 to 1 wherever XSPICE devices are present, and every whole-column
+bench now has them (the logic through d_cosim in the column bench, the flops that play the
+logic in the others). ``xtrtol=7`` in the configuration's options restores the usual control.
+We compared it with the lowered control on the same sources (commit 0c213cd), with the
+measurement's common-mode rejection lifted because those sources' read common mode was still
+off VOCM:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Plan, per run
+   * - Figure
+     - Corner
+     - trtol 1
+     - xtrtol=7
+     - Move, share of the limit
+   * - column.inl_mv
      - tt
+     - 0.100
+     - 0.155
+     - 1.8% of 3 mV
+   * - column.inl_mv
      - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-     - Total
-   * - column
-     - 6
-     - 21.3
-     - 21.1
-     - 31.2
-     - 21.3
-     - 19.9
-     - 114.8
-   * - pedestal (3 samples)
-     - 5
-     - 26.1
-     - 26.8
-     - 24.9
-     - 23.7
-     - 22.3
-     - 123.7
-   * - ripple (3 samples)
-     - 2
-     - 22.2
-     - 22.3
-     - 22.3
-     - 22.7
-     - 20.4
-     - 109.9
-   * - startup
-     - 2
-     - 6.8
-     - 7.0
-     - 7.9
-     - 7.4
-     - 6.9
-     - 36.0
-   * - droop
-     - 1
-     - 5.7
-     - 5.7
-     - 5.6
-     - 4.7
-     - 5.2
-     - 26.8
-   * - settle
-     - 1
-     - 1.8
-     - 1.8
-     - 1.7
-     - 1.7
-     - 1.7
-     - 8.8
-   * - drivers
-     - 
-     - 0.7
-     - 0.7
-     - 0.7
-     - 0.8
-     - 0.7
-     - 3.6
-   * - loop
-     - 1
-     - 0.3
-     - 0.0
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.6
-   * - noise
-     - 1
-     - 0.1
-     - 0.0
-     - 0.1
-     - 0.1
-     - 0.0
-     - 0.3
+     - 0.744
+     - 0.738
+     - 0.2% of 3 mV
+   * - column.power_mw
+     - tt
+     - 1.2340
+     - 1.2366
+     - 0.1% of 1.8 mW
+   * - column.wrong_reads
+     - tt, ss_cold
+     - 0, 0
+     - 0, 0
+     - none
+   * - settle.error_pct
+     - tt
+     - 0.0196
+     - 0.0200
+     - 0.2% of 0.2%
+   * - settle.error_pct
+     - ss_cold
+     - 0.2730
+     - 0.2693
+     - 1.8% of 0.2%
 
-The whole run took 62 minutes of wall time, about 425 core-minutes. The own
-tests (pytest of the measurement code and the logic's Icarus benches) add about one minute.
+The column bench ran in 24.6 minutes of CPU with trtol 1 at tt and 12.9 with xtrtol=7, with
+other runs sharing the machine.
 
-Over budget
------------
+The pedestal bench alone also sets ``xtrtol=14 chgtol=1e-13``, which nearly halves its time
+points (7390 to 3942 at tt). Its 32 reads are the same zero-input operation, so the spread
+is insensitive to the error control. Compared with the configuration's control on commit
+15587b6, again with the common-mode rejection lifted, per mismatch sample:
 
-CI misses its aim of 30 minutes on 8 cores by about a factor of two, and every long bench
-misses its budget per run by 3 to 10 times. The cause is the cost of the device model: a PSP
-evaluation through OSDI takes about 12 us here, the column holds about 900 transistors, and
-40 MHz operation with 0.2 ns edges needs about 4,400 Newton iterations per 100 ns, about
-55 s of CPU. Longer maximum steps (0.5 to 1 ns), six delay stages instead of twelve and
-shorter patterns already took the column from over 30 minutes to 21. The planted faults
-are not built yet and will add to the total.
+.. list-table::
+   :header-rows: 1
 
-On a machine of 2 cores the same run would take more than three hours, over CI's limit of
-two hours. This stays open until the benches are cut further, for example by running the
-array's idle cells and lines through fewer evaluations, or until the locked corners and
-samples are revisited.
+   * - Corner, sample
+     - pedestal.rms_mv, xtrtol=7
+     - looser control
+     - Move, share of 0.5 mV
+   * - tt, 1
+     - 0.1392
+     - 0.1336
+     - 1.1%
+   * - tt, 2
+     - 0.1390
+     - 0.1375
+     - 0.3%
+   * - ss_cold, 1
+     - 0.0948
+     - 0.0932
+     - 0.3%
+   * - ss_cold, 2
+     - 0.0939
+     - 0.0902
+     - 0.7%
+
+The same looser control moved the ripple bench's figure from 0.87 to 9.6 mV in one
+ss_cold sample, so it is not used anywhere else.
+
+Patterns
+--------
+
+- The ripple bench runs one transient of five passes (clean, then one for each ripple
+  phase) instead of five transients, and each pass is four clocks. It writes and reads the
+  two full-scale cells only. With four cells at +300, -100, +100 and -300 mV, the two
+  +/-100 mV cells erred by at most 0.38 mV where the full-scale cells of the same pass erred
+  by up to 1.39 mV, in every pass of two samples at tt and at ss_cold.
+- The startup bench records 0.6 us after the ramp instead of 1 us. The column reaches its
+  levels about 0.1 us after the ramp, and the measurement fails a record still moving at its
+  end.
+- Each bench that plays the logic finds its settled start by two DC sweeps of a 1 GOhm start
+  source (about 15 s) instead of running the CMFB's cold start.
+- Running eight at a time costs little: eight copies of the settle bench took 117 to 124 s
+  each, against 114 s alone, so ``signoff run`` keeps its default of one run a core.

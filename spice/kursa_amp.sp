@@ -12,6 +12,13 @@ XPBL VBL VBL VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.
 XNM VCP VCMB VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPVC VCP VCP VDD VDD sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the loads keep about 40 mV over Vdsat at ss_cold, fs_hot and tt
 
+* SUPPLY BYPASS
+* The PMOS bias gates follow VDD through these, so a supply edge leaves the loads' and the
+* tail's Vsg alone and the output common mode keeps the CMFB's last refresh.
+XCVCP VCP VDD cap_cmim w=25.8u l=25.8u ; 1 pF, against 1.3 pF of cascode gates to LN and LP
+XCVBL VBL VDD cap_cmim w=18.2u l=18.2u ; 0.5 pF
+XCIB IB VDD cap_cmim w=18.2u l=18.2u ; 0.5 pF
+
 * REPLICA
 * One thirteenth of a half amplifier, with every device but the cascodes at the core's Vds, so that VCMB is the
 * gate level the folding sources need at the core's own operating point. Its folding node is
