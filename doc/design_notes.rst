@@ -252,3 +252,47 @@ Gate delay from RST to RD too short at the fast corners
 BP to WR shrank when the read gate left ND12
    With the read gate's input gone, ND12 was lighter and BP to WR at ff_hot fell from 0.809
    to 0.773 ns. XS1 grew from 10.8 to 11.1 um, which gives 0.807 ns.
+
+Cascode headroom at the slow and low-supply corners (open)
+   The row cascode_headroom asks every cascode stack to keep 30 mV over Vdsat at full-scale
+   output. The folding node sits at the Vgs of the boost device XNA (0.205 V at ff_hot, 0.336 V
+   at ss_cold), while the folding sources' Vdsat moves the other way (0.17 V hot, 0.12 V cold),
+   and at 1.08 V the stack of four devices has about 8 mV to spare over 4 x 30 mV at fs_hot.
+   Six attempts are recorded, each with the smallest margin of the headroom bench:
+
+   - XNK m=4, XPK m=16, XPVC 1u/0.5u: -29.8 mV (ss_cold), -30.0 mV (fs_hot).
+   - Then XNK m=6, XPK m=24, XNA 8u, XPL m=12, XPVC 2u with VOCM fixed: -54.0 mV (ss_cold).
+   - Then VOCM from a follower that tracks an NMOS Vgs and a share of VDD: -10.6 mV (ss_cold),
+     7.6 mV (sf_cold), 16.8 mV (fs_hot). This is the design that is kept, with XPK m=16 and a
+     360 uA tail: -10.9, 7.2, 16.5 mV.
+   - XNA 2 um long: -23.2 mV (ss_cold), the folding node rose with the longer device.
+   - XNA m=2: 17.9 mV (ss_cold) but -11.3 mV at ff_hot, with the folding sources in triode.
+   - XNA 12 um: 0.05 mV (ss_cold), 11.7 mV (ff_hot).
+
+   The fix that remains is a folding node regulated to a reference near 0.21 V, with a
+   common-gate boost and a replica reference, and lower load Vdsat at fs_hot.
+
+Ripple read error from the output common mode at ss_cold
+   At ss_cold the transfer and strobe phases of the ripple bench read up to 7.8 mV off, while
+   the sampled charge moved by under 0.2 mV. The error was a gain loss (-5.2 mV at +300 mV,
+   +7.4 mV at -300 mV), with the output common mode 10 to 16 mV above VOCM at the strobe. The
+   switched-capacitor CMFB keeps the correction of its last refresh, so a supply step between
+   refresh and strobe moves the output common mode, and at ss_cold a full-scale output has no
+   margin left for it. Bypass capacitors from VCP (1 pF), VBL and IB (0.5 pF each) to VDD
+   brought that sample to 2.8 mV on the amplifier before its replica was rebuilt. Moving
+   MW's n-well to plate A gave 3.8 mV, and a wider MW with a wider dummy 3.0 mV, but it raised
+   droop at ss_cold and 85 C from 0.66 to 1.13 mV, so neither was kept.
+
+Plate A lags a supply kick on the write bus
+   A supply edge on the sampling instant moves the write bus common mode by about 6 mV, mostly
+   through the buffer's current sources. Plate A follows the bus through MW, whose on
+   resistance at ss_cold is about twice as high on the low side as on the high side, so when
+   BP opens the two plates lag the bus by 2.9 and 1.5 mV and the sample is off by up to
+   0.8 mV (ss_cold) and 0.9 mV (fs_hot).
+
+Noise bench on a 300 fF summing bus
+   The noise and loop benches loaded each summing node with 300 fF, the plan's round figure,
+   while the column simulates the array's own estimate, 150 fF of wire and the drains of the
+   other 31 read switches. The benches now carry the same load, and the summing node's
+   capacitance for the reset kT/C term is read from the devices (240 fF in all). The
+   estimate at ff_hot fell from 401.7 to 386.8 uV.
