@@ -153,6 +153,10 @@ def column(outdir):
 # it, so the flops launch at the corner's own CLKL and the data adds no time step of its own.
 WRITE_LINES = ("wsel",)
 
+# The settled start puts the output common mode at VOCM only at DC, so each bench first runs
+# this many clocks of refresh alone, until the CMFB has reached its switched steady state.
+LEAD_IN = 8                   # periods, even, because transfers start on even periods
+
 
 class Sequence:
     """Next-state levels of the logic's outputs, by the CLKL edge that launches them. Edge m of
@@ -285,22 +289,22 @@ def ripple_supply(starts, stop):
 
 def ripple(outdir):
     sequence = Sequence()
-    value = {0: 0.0}
+    value = {k: 0.0 for k in range(LEAD_IN + 1)}
     passes = 1 + len(RIPPLE_PHASES)
     for run in range(passes):
-        first = RIPPLE_PASS * run
+        first = LEAD_IN + RIPPLE_PASS * run
         for cell in range(1, RIPPLE_PASS + 1):
             sequence.write(cell, first + cell)    # cell sampled at CLK edge first + cell + 1
             level = RIPPLE_LEVELS[cell - 1] if cell <= len(RIPPLE_LEVELS) else 0.0
             value[first + cell] = level
         for index in range(len(RIPPLE_LEVELS)):
             sequence.read(index + 1, first + 2 + 2 * index)
-    stop = rise(RIPPLE_PASS * (passes - 1) + 2 + 2 * len(RIPPLE_LEVELS)) + 5.0
+    stop = rise(LEAD_IN + RIPPLE_PASS * (passes - 1) + 2 + 2 * len(RIPPLE_LEVELS)) + 5.0
     sequence.toggle_xfer(stop)
     # each rippled pass starts just after the last strobe of the pass before it, which ends the
     # transfer that starts in the pass's period 2n and closes on the next clock
     last_strobe = 2 * len(RIPPLE_LEVELS) + 1
-    starts = [(rise(RIPPLE_PASS * (run - 1) + last_strobe) + PERIOD / 2 + 1.0, phase)
+    starts = [(rise(LEAD_IN + RIPPLE_PASS * (run - 1) + last_strobe) + PERIOD / 2 + 1.0, phase)
               for run, (_, phase) in enumerate(RIPPLE_PHASES, start=1)]
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop), ripple_supply(starts, stop),
              *shaper_sources(value, 1, max(value)), *sequence.sources()]
@@ -308,13 +312,14 @@ def ripple(outdir):
 
 
 # PEDESTAL: ZERO INTO EVERY CELL, EACH READ AS SOON AS THE READ RATE ALLOWS
-# Cell c is written in period c + 1 and read in the transfer that starts in period 2c + 2.
+# Cell c is written in period c + 1 and read in the transfer that starts in period 2c + 2,
+# after the lead-in.
 def pedestal(outdir):
     sequence = Sequence()
     for cell in range(CELLS):
-        sequence.write(cell, cell + 1)
-        sequence.read(cell, 2 * cell + 2)
-    stop = rise(2 * CELLS + 2) + 5.0
+        sequence.write(cell, LEAD_IN + cell + 1)
+        sequence.read(cell, LEAD_IN + 2 * cell + 2)
+    stop = rise(LEAD_IN + 2 * CELLS + 2) + 5.0
     sequence.toggle_xfer(stop)
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop),
              "VSHP shp_p 0 0.2", "VSHN shp_n 0 0.2", *sequence.sources()]
@@ -331,14 +336,15 @@ SETTLE_NORMAL = 4             # the normal read's transfer period
 
 def settle(outdir):
     sequence = Sequence()
-    sequence.write(0, 1)                          # +300 mV, sampled at CLK edge 2
-    sequence.write(1, 2)                          # -300 mV, sampled at CLK edge 3
-    sequence.write(2, 3)                          # +300 mV, the normal read
-    sequence.read(2, SETTLE_NORMAL)
-    for m in range(SETTLE_NORMAL + 2):
+    first = LEAD_IN
+    sequence.write(0, first + 1)                  # +300 mV, sampled at the next CLK edge
+    sequence.write(1, first + 2)                  # -300 mV
+    sequence.write(2, first + 3)                  # +300 mV, the normal read
+    sequence.read(2, first + SETTLE_NORMAL)
+    for m in range(first + SETTLE_NORMAL + 2):
         sequence.set("xfer", m, 1 - m % 2)
     periods = round(SETTLE_TRANSFER / PERIOD)
-    pauses, m = [], SETTLE_NORMAL + 2
+    pauses, m = [], first + SETTLE_NORMAL + 2
     for cell in (0, 1):
         sequence.select_read(cell, m)
         sequence.set("xfer", m, 1)
@@ -347,9 +353,10 @@ def settle(outdir):
         sequence.set("xfer", m, 0)
         m += 1
     stop = rise(m - 1) + PERIOD / 2 + 10.0
-    value = {0: 0.0, 1: 300.0, 2: -300.0, 3: 300.0, 4: 0.0}
+    value = {k: 0.0 for k in range(first + 5)}
+    value.update({first + 1: 300.0, first + 2: -300.0, first + 3: 300.0})
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop, pauses),
-             *shaper_sources(value, 1, 4), *sequence.sources()]
+             *shaper_sources(value, 1, first + 4), *sequence.sources()]
     write_include(outdir, "settle", lines)
 
 
@@ -361,16 +368,17 @@ HOLD = 1000.0
 
 def droop(outdir):
     sequence = Sequence()
-    sequence.write(0, 1)                          # short hold: sampled at CLK edge 2
-    sequence.write(1, 2)                          # long hold: sampled at CLK edge 3
-    short = 2                                     # transfer from the falling edge of period 2
+    first = LEAD_IN
+    sequence.write(0, first + 1)                  # short hold: sampled at the next CLK edge
+    sequence.write(1, first + 2)                  # long hold
+    short = first + 2                             # transfer from the falling edge of this period
     sequence.read(0, short)
-    long_read = 3 + round(HOLD / PERIOD)
+    long_read = first + 3 + round(HOLD / PERIOD)
     if long_read % 2:
         long_read += 1                            # transfers start on even periods here
     written = {}
     cell = 2
-    for m in range(3, long_read + 1):
+    for m in range(first + 3, long_read + 1):
         sequence.write(cell, m)                   # the bus keeps writing -300 mV into other cells
         written[m] = cell
         cell = 2 + (cell - 1) % (CELLS - 2)
@@ -378,11 +386,12 @@ def droop(outdir):
         sequence.read(written[m - 1], m)          # the cell sampled at this period's CLK rise
     sequence.read(1, long_read)
     value = {k: -300.0 for k in range(long_read + 2)}
-    value.update({0: 0.0, 1: 300.0, 2: 300.0})
+    value.update({k: 0.0 for k in range(first + 1)})
+    value.update({first + 1: 300.0, first + 2: 300.0})
     stop = rise(long_read + 2) + 5.0
     sequence.toggle_xfer(stop)
     lines = [f".csparam t_stop={stop * 1e-9:.4g}",
-             f".csparam t_hold={(rise(3) + 0.2) * 1e-9:.4g}",
+             f".csparam t_hold={(rise(first + 3) + 0.2) * 1e-9:.4g}",
              clock(stop), *shaper_sources(value, 1, long_read + 1), *sequence.sources()]
     write_include(outdir, "droop", lines)
 

@@ -1,7 +1,9 @@
 * SETTLED START
 * The CMFB's control node has no DC path. A 1 GOhm start resistor gives it one, and its
-* source is set where the output common mode sits at VOCM, as after many refresh periods.
-* Its time constant, 0.17 ms, is far beyond any bench.
+* source is set where the output common mode sits at VOCM at DC. Its time constant, 0.17 ms,
+* is far beyond any bench. The pattern's lead-in then refreshes the CMFB into its switched
+* steady state, and the measurement rejects any read whose common mode is still off VOCM,
+* so a search that finds nothing leaves the source at 0.4 V and only slows the start.
 VSTART start 0 0.4
 RSTART xcol.cmc start 1g
 
@@ -20,7 +22,7 @@ dc vstart 0.42 0.22 -20m
 let offset = (v(outp) + v(outn)) / 2 - v(xcol.vocm)
 meas dc coarse_level when offset=0
 if ( coarse_level < 0 )
-  dc vstart 0.42 0.62 20m
+  dc vstart 0.42 0.72 20m
   let offset = (v(outp) + v(outn)) / 2 - v(xcol.vocm)
   meas dc coarse_level when offset=0
 end
@@ -40,8 +42,6 @@ if ( fine_level > 0 )
 end
 if ( start_level > 0 )
   alter vstart dc = $&start_level
-else
-  echo "error: no start level puts the output common mode at VOCM"
 end
 destroy all
 .endc
