@@ -128,3 +128,83 @@ doc/ci_budget.rst, on the schematic with estimated wire loads, at the worst corn
      - Order BP low, WR open, then the next cell's BP and WR closed, without overlap.
      - drivers (row write_overlap) at every corner.
      - wr_to_next_ns 3.0
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result, worst corner
+   * - C1
+     - Output range at ss_cold: the boost stage holds the folding node at 0.308 V, so a
+       +/-300 mV read puts the NMOS cascodes in triode and leaves the PMOS cascodes 36 mV.
+     - serious
+     - Wider cascodes and loads, the loads' Vds from a 0.5 um diode, VOCM from a follower
+       that tracks an NMOS Vgs and a share of VDD. Not closed: a regulated folding node
+       remains.
+     - headroom at every corner (row cascode_headroom, at least 30 mV).
+     - C1_RESULT
+   * - C2
+     - The read is taken before 20 ns: RD closed on the delay line's last tap, 17.0 ns
+       before the end of SMP at ss_cold, and the settle row measured at a fixed 20 ns.
+     - serious
+     - RD closes a poly RC delay after RST opens, CLKL falls on an early tap; settle also
+       reports the error at the strobe.
+     - drivers at every corner (row read_window, at least 20 ns); settle prints
+       strobe_error_pct and rd_to_smp_ns.
+     - C2_RESULT
+   * - C3
+     - Bench start state: the benches started the CMFB at the tt replica level, so at
+       ss_cold the first reads came inside the CMFB's cold start.
+     - serious
+     - Each played bench searches a start level at DC that puts the output common mode at
+       VOCM and refreshes the CMFB for eight clocks before its first write; the column
+       writes 12 unread samples first. The measurement rejects any read more than 5 mV off
+       VOCM, which also led to the CMFB and replica fixes.
+     - Every whole-column bench at every corner; tests/test_measure.py holds the
+       rejection's tests.
+     - C3_RESULT
+   * - C4
+     - Bench selects 2.5 ns after CLK, at the edge of the slow corners' read blanking; RD
+       closed twice in settle at ss_cold.
+     - serious
+     - The selects, XFER and VALID come from flops clocked by the drivers' CLKL; the
+       measurement fails a run in which RD closes other than once before a strobe.
+     - Every played bench at every corner; tests/test_measure.py.
+     - C4_RESULT
+   * - C5
+     - Noise referred to the cell, not the input, and integrated from 1 MHz: 426.2 uV at
+       ff_hot.
+     - serious
+     - Every term referred through the follower's gain (read from the circuit) and the
+       closed-loop gain, the amplifier integrated from 10 kHz; the follower made 1 um long
+       with degenerated sources (gain 0.99); the benches' summing bus made the array's own.
+     - noise at every corner.
+     - C5_RESULT
+   * - C6
+     - CI time: 62 minutes on 8 cores.
+     - serious
+     - xtrtol=7, the ripple bench in one transient on its two full-scale cells, a looser
+       time step in the pedestal bench, a shorter startup record, each shown within 2% of
+       the limits at tt and ss_cold.
+     - doc/ci_budget.rst from the whole run.
+     - C6_RESULT
+   * - C7
+     - Droop bench without reads during the hold.
+     - minor
+     - The droop pattern reads another cell every other clock of the hold.
+     - droop at every corner.
+     - C7_RESULT
+   * - C8
+     - Ideal levels in loop and noise (VSR 0.05 V, VOCM 0.55 V).
+     - minor
+     - Both benches take every level from kursa_bias fed with 10 uA.
+     - loop and noise at every corner.
+     - C8_RESULT
