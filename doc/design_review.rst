@@ -99,8 +99,10 @@ doc/ci_budget.rst, on the schematic with estimated wire loads, at the worst corn
      - serious
      - XFER toggles every clock whether or not a read is queued, so RST refreshes the CMFB
        every two clocks.
-     - column starts with the CMFB control 0.2 V off and prints first_read_error_mv.
-     - first_read_error_mv 1.4
+     - column starts with the CMFB control node at an operating point with no DC path to it,
+       refreshes for 12 clocks with no read, and prints first_read_error_mv; startup shows
+       the common mode settling with no read at all.
+     - first_read_error_mv 1.4 in the first cut; R1_RESULT
    * - R2
      - A held cell droops differentially when the write bus moves to the opposite full scale,
        through MW's drain junction on the floating plate A.
