@@ -296,3 +296,14 @@ Noise bench on a 300 fF summing bus
    other 31 read switches. The benches now carry the same load, and the summing node's
    capacitance for the reset kT/C term is read from the devices (240 fF in all). The
    estimate at ff_hot fell from 401.7 to 386.8 uV.
+
+Read settling at ss_cold (open)
+   A full-scale read at ss_cold settles slowest, because the low output leaves the NMOS
+   cascodes without headroom (see the cascode headroom entry). Recorded attempts, each as the
+   settle bench's error 20 ns after RD closes (limit 0.2%):
+
+   - First cut, RD on the delay line's last tap: 0.287%, and 0.80% at the strobe.
+   - RD a gate stage after RST opens: 0.207%, with the read window 20.45 ns.
+   - RD a poly RC after RST opens (kept): 0.210%, read window 21.2 ns.
+   - With the amplifier's wider cascodes, new replica and CMFB, and the bias bypass: 0.292%
+     at 20 ns and 0.185% at the strobe, 21.5 ns after RD closes.
