@@ -10,9 +10,9 @@ RSUP vsup avdd 0.5
 
 * TIME STEP
 * Every read here is the same zero-input operation, so the spread is insensitive to the
-* time step's error control, and a looser one halves this bench's run time.
+* time step's charge tolerance, and a looser one cuts this bench's time points by a third.
 * doc/ci_budget.rst compares it with the configuration's own at tt and ss_cold.
-.options xtrtol=14 chgtol=1e-13
+.options chgtol=1e-13
 
 .control
 set num_threads=1
