@@ -1,7 +1,6 @@
 KURSA column: +300 mV held 1 us with the write bus at -300 mV, against one clock of hold
 .include benches/dut.inc
 .include benches/player.inc
-.include benches/settled_start.inc
 .include tests/cases/droop_pattern.inc
 
 * SUPPLY

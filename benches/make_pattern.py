@@ -153,9 +153,9 @@ def column(outdir):
 # it, so the flops launch at the corner's own CLKL and the data adds no time step of its own.
 WRITE_LINES = ("wsel",)
 
-# The settled start puts the output common mode at VOCM only at DC, so each bench first runs
-# this many clocks of refresh alone, until the CMFB has reached its switched steady state.
-LEAD_IN = 8                   # periods, even, because transfers start on even periods
+# The CMFB's control node has no DC path, so each bench starts with it off level and first
+# runs this many clocks of refresh alone, until the CMFB has reached its switched steady state.
+LEAD_IN = 16                  # periods, even, because transfers start on even periods
 
 
 class Sequence:

@@ -1,7 +1,6 @@
 KURSA column: zero input into every cell, read back, pedestal spread
 .include benches/dut.inc
 .include benches/player.inc
-.include benches/settled_start.inc
 .include tests/cases/pedestal_pattern.inc
 
 * SUPPLY

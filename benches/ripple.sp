@@ -1,7 +1,6 @@
 KURSA column: 20 mV square supply ripple at 20 MHz against a clean supply
 .include benches/dut.inc
 .include benches/player.inc
-.include benches/settled_start.inc
 .include tests/cases/ripple_pattern.inc
 
 * SUPPLY

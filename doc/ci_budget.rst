@@ -70,37 +70,16 @@ off VOCM:
 The column bench ran in 24.6 minutes of CPU with trtol 1 at tt and 12.9 with xtrtol=7, with
 other runs sharing the machine.
 
-The pedestal bench alone also sets ``xtrtol=14 chgtol=1e-13``, which nearly halves its time
-points (7390 to 3942 at tt). Its 32 reads are the same zero-input operation, so the spread
-is insensitive to the error control. Compared with the configuration's control on commit
-15587b6, again with the common-mode rejection lifted, per mismatch sample:
+The pedestal bench alone also sets ``chgtol=1e-13``, which cuts its time points by about a
+third. Its 32 reads are the same zero-input operation, so the spread is insensitive to the
+charge tolerance. With ``xtrtol=14`` as well, set for the whole configuration in a trial,
+the time points halved (7390 to 3942 at tt) and the pedestal moved by at most 1.1% of its
+limit, but the same pair moved the ripple bench's figure from 0.87 to 9.6 mV in one ss_cold
+sample, so neither is used anywhere else. The deck's own ``xtrtol=14`` never took effect
+over the configuration's value, so the bench keeps the charge tolerance alone. Compared with
+the configuration's control on the same sources, per mismatch sample:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, sample
-     - pedestal.rms_mv, xtrtol=7
-     - looser control
-     - Move, share of 0.5 mV
-   * - tt, 1
-     - 0.1392
-     - 0.1336
-     - 1.1%
-   * - tt, 2
-     - 0.1390
-     - 0.1375
-     - 0.3%
-   * - ss_cold, 1
-     - 0.0948
-     - 0.0932
-     - 0.3%
-   * - ss_cold, 2
-     - 0.0939
-     - 0.0902
-     - 0.7%
-
-The same looser control moved the ripple bench's figure from 0.87 to 9.6 mV in one
-ss_cold sample, so it is not used anywhere else.
+PEDESTAL_TABLE
 
 Patterns
 --------
