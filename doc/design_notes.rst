@@ -149,20 +149,22 @@ Benches started at the typical corner's levels
    settled_start.inc started the CMFB's control node at the tt replica level (0.365 V) with
    the outputs at 0.55 V at every corner. At ss_cold the replica sits at 0.430 V, so the
    output common mode climbed to 0.77 V and the first reads were taken inside the CMFB's cold
-   start. Each bench that plays the logic now searches, by a DC sweep, the level of a 1 GOhm
-   start source on the control node that puts the output common mode at the corner's own
-   VOCM, and the measurement rejects a read whose common mode lies more than 5 mV from VOCM.
+   start. Every whole-column bench now starts with the control node where its operating point
+   leaves it and refreshes the CMFB for 16 clocks (the column bench writes 12 unread samples)
+   before its first write, and the measurement rejects a read whose common mode lies more
+   than 5 mV from VOCM.
 
 Start resistor to the replica rails the outputs
    A first settled start tied the control node to VCMB through 1 GOhm. The leakage of the off
    CMFB switches dropped 16 mV across it, and at the OTA's common-mode gain the outputs
-   started at 1.13 V, 0.58 V above VOCM, and took 350 ns to come back. The start source is
-   searched instead of tied to VCMB.
+   started at 1.13 V, 0.58 V above VOCM, and took 350 ns to come back.
 
-The logic can't take a searched start
-   The column bench runs the logic through d_cosim, which can't run an operating-point search
-   before its transient. Its pattern writes 12 samples that are never read, so the CMFB is
-   refreshed for 300 ns before the first trigger, and then reads as before.
+A searched start fails to converge at the cold corners
+   A second settled start searched, by DC sweeps, the level of a 1 GOhm start source that put
+   the output common mode at VOCM. At ss_cold and sf_cold the sweeps fell back to gmin and
+   source stepping at every point, one pedestal run spent over 25 minutes in them, and even a
+   good DC start left the first reads 7 to 38 mV off VOCM, because the switched CMFB's steady
+   state is not its DC one. The search was dropped for the refresh before the first write.
 
 Ripple in five transients
    The ripple bench ran a clean transient and four rippled ones for every mismatch sample,

@@ -27,40 +27,24 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 ## Results
 
 Every figure below comes from the schematics with estimated wire loads and junction areas,
-in one whole `signoff run signoff/kursa.toml` of this revision (its table is
-build/signoff/kursa/spec/table.md, and doc/ci_budget.rst records the run). Nothing here
-comes from an extracted layout or from the model, neither of which is built yet.
+in one whole `signoff run signoff/kursa.toml` from a fresh clone of this revision's sources
+(RUN_NAME; doc/ci_budget.rst records its minutes). Nothing here comes from an extracted
+layout or from the model, neither of which is built yet. Pedestal and ripple are three
+mismatch samples at each of the five corners.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Pedestal rms over 32 cells, 3 mismatch samples | 0.5 mV | 0.10 to 0.13 mV | 0.26 mV (ss_cold) | met |
-| Pedestal rms, stretch | 0.2 mV | 0.10 to 0.13 mV | 0.26 mV (ss_cold) | missed at ss_cold and ff_hot |
-| Ripple error, 20 mV at 20 MHz, 3 samples | 1 mV | 0.87 to 0.98 mV | 2.03 mV (ss_cold), 1.02 mV (fs_hot) | open |
-| Write-read INL | 3 mV | 1.38 mV | 2.07 mV (fs_hot) | met |
-| Read settling at 20 ns | 0.2% | 0.0002% | 0.048% (fs_hot); no figure at ss_cold | open |
-| Droop over 1 us at 85 C, bus at the opposite full scale | 1 mV | 0.19 mV | 0.80 mV (ss_cold) | met |
-| Input-referred noise, .noise and kT/C estimate | 400 uV | 359 uV | 408 uV (ff_hot) | open |
-| Power at tt, writing at 40 MS/s and reading at 20 MHz | 1.8 mW | 1.19 mW | | met |
-| Column at tt: reads off the transfer line by more than 15 mV | 0 | 0 of 34 | | met |
-| Column at every corner | 0 | 0 | 0 at every corner | met |
-| Differential loop phase margin | 60 deg | 84 deg | 81 deg (ff_hot) | met |
-| Common-mode loop phase margin | 45 deg | 70 deg | 65 deg (ss_cold) | met |
-| Start-up after a 1 us supply ramp | 2 us | 0.11 us | 0.11 us | met |
-| Model against transistors | 1 mV | | | model not built |
-| Logic bench and reset test around the model | 0 | | | model not built |
-| Flow slack and violations of the logic | 0 ns, 0 | | | flow not built |
+RESULTS_TABLE
 
-The column's own figures at tt: gain 0.938 (the follower's gain of 0.94 times C/Cf), first read
-after a CMFB start 0.2 V off 1.4 mV from the transfer line, output difference left after a
-reset 0.001 mV, BP of the sampling cell low to the next cell's BP or WR 4.1 ns. The drivers
-bench meets its own rows at every corner (BP to WR at least 0.81 ns, next cell at least
-3.1 ns after BP, SMP at least 1.46 ns before RD opens and 3.0 ns before RST closes, RST open
-at least 0.90 ns before RD closes, edges at most 0.25 ns).
+The noise estimate integrates the amplifier and read switches from 10 kHz to 10 GHz at the
+output and the follower from 10 kHz to its write-path noise bandwidth, 1/(4RC), and adds the
+sampling and reset kT/C terms. Every term is referred to the input through the follower's
+gain and the closed-loop gain, both read from the circuit. ngspice has no periodic noise
+analysis, so the figure is an estimate from .noise and kT/C.
 
-Note that the benches without the logic (pedestal, ripple, settle, droop, startup) switch
-their selects 2.5 ns after CLK. At ss_cold that instant falls on the edge of the drivers'
-read blanking window, and the settle bench saw RD close twice there. Their figures at the
-slow corners are kept, but not trusted, until those selects follow CLKL.
+Every bench that plays the logic takes its selects, XFER and VALID from flops clocked by the
+drivers' own CLKL, starts with the CMFB's control node off level and refreshes it for 16
+clocks before its first write (the column bench writes 12 unread samples instead). The
+measurement rejects a run in which any read's output common mode lies more than 5 mV from
+VOCM, or in which RD closes other than once before a read's strobe.
 
 ## Set-up
 
