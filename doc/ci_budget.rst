@@ -92,7 +92,8 @@ Patterns
 - The startup bench records 0.6 us after the ramp instead of 1 us. The column reaches its
   levels about 0.1 us after the ramp, and the measurement fails a record still moving at its
   end.
-- Each bench that plays the logic finds its settled start by two DC sweeps of a 1 GOhm start
-  source (about 15 s) instead of running the CMFB's cold start.
+- Each bench that plays the logic refreshes the CMFB for 16 clocks (400 ns) before its first
+  write, which costs about a fifth of a pedestal run. A DC search of the start level was
+  tried instead and dropped (doc/design_notes.rst).
 - Running eight at a time costs little: eight copies of the settle bench took 117 to 124 s
   each, against 114 s alone, so ``signoff run`` keeps its default of one run a core.

@@ -166,10 +166,9 @@ Review of the first cut
      - Bench start state: the benches started the CMFB at the tt replica level, so at
        ss_cold the first reads came inside the CMFB's cold start.
      - serious
-     - Each played bench searches a start level at DC that puts the output common mode at
-       VOCM and refreshes the CMFB for eight clocks before its first write; the column
-       writes 12 unread samples first. The measurement rejects any read more than 5 mV off
-       VOCM, which also led to the CMFB and replica fixes.
+     - Each played bench refreshes the CMFB for 16 clocks before its first write, and the
+       column writes 12 unread samples first. The measurement rejects any read more than
+       5 mV off VOCM, which also led to the CMFB and replica fixes.
      - Every whole-column bench at every corner; tests/test_measure.py holds the
        rejection's tests.
      - C3_RESULT
