@@ -309,3 +309,12 @@ Read settling at ss_cold (open)
    - RD a poly RC after RST opens (kept): 0.210%, read window 21.2 ns.
    - With the amplifier's wider cascodes, new replica and CMFB, and the bias bypass: 0.292%
      at 20 ns and 0.185% at the strobe, 21.5 ns after RD closes.
+
+Read common mode under mismatch (open)
+   Without mismatch the read common mode sits within 3.2 mV of VOCM at every corner. With the
+   kit's mismatch, two of the three fixed-seed samples of the pedestal and ripple benches put
+   it 7 to 10 mV above VOCM at every corner, so the measurement rejects their reads and those
+   runs give no figure. The switched-capacitor CMFB settles where the core needs the CMC level
+   that the replica sets on VCMB, and the replica is one thirteenth of a half amplifier, so
+   its own mismatch moves that level. A larger replica, or a CMFB whose steady state does not
+   rest on a replica, is the fix that remains.
