@@ -72,14 +72,39 @@ other runs sharing the machine.
 
 The pedestal bench alone also sets ``chgtol=1e-13``, which cuts its time points by about a
 third. Its 32 reads are the same zero-input operation, so the spread is insensitive to the
-charge tolerance. With ``xtrtol=14`` as well, set for the whole configuration in a trial,
-the time points halved (7390 to 3942 at tt) and the pedestal moved by at most 1.1% of its
-limit, but the same pair moved the ripple bench's figure from 0.87 to 9.6 mV in one ss_cold
-sample, so neither is used anywhere else. The deck's own ``xtrtol=14`` never took effect
-over the configuration's value, so the bench keeps the charge tolerance alone. Compared with
-the configuration's control on the same sources, per mismatch sample:
+charge tolerance. It was compared with the configuration's own control only together with
+``xtrtol=14``, set for the whole configuration in a trial on commit 15587b6 (with the
+common-mode rejection lifted), which halved the time points (7390 to 3942 at tt):
 
-PEDESTAL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - pedestal.rms_mv, xtrtol=7
+     - xtrtol=14, chgtol=1e-13
+     - Move, share of 0.5 mV
+   * - tt, 1
+     - 0.1392
+     - 0.1336
+     - 1.1%
+   * - tt, 2
+     - 0.1390
+     - 0.1375
+     - 0.3%
+   * - ss_cold, 1
+     - 0.0948
+     - 0.0932
+     - 0.3%
+   * - ss_cold, 2
+     - 0.0939
+     - 0.0902
+     - 0.7%
+
+The same pair moved the ripple bench's figure from 0.87 to 9.6 mV in one ss_cold sample, so
+neither is set for the configuration. The deck's own ``xtrtol=14`` never took effect over the
+configuration's value, so the bench keeps the charge tolerance alone. A comparison of the
+charge tolerance alone on the final sources was started and stopped unfinished, so it is
+not recorded; until it is, the pedestal's figures carry that untested setting.
 
 Patterns
 --------
