@@ -57,7 +57,9 @@ Results
 -------
 
 One ``make crossings`` on the sources of commit fc5c7af, schematics with estimated wire
-loads. The target ended with status 1 because the settling row was missed.
+loads. The target ended with status 1 because the settling row was missed. Those sources
+had the new drivers but the first cut's amplifier, CMFB and buffer; the crossings have not
+been rerun on the later circuits, so the table below does not describe them.
 
 .. list-table::
    :header-rows: 1
