@@ -26,13 +26,35 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads and junction areas,
-in one whole `signoff run signoff/kursa.toml` from a fresh clone of this revision's sources
-(RUN_NAME; doc/ci_budget.rst records its minutes). Nothing here comes from an extracted
-layout or from the model, neither of which is built yet. Pedestal and ripple are three
-mismatch samples at each of the five corners.
+Every figure below comes from the schematics with estimated wire loads and junction areas.
+Nothing here comes from an extracted layout or from the model, neither of which is built yet.
+The last column names the run: "whole run" is one `signoff run signoff/kursa.toml` from a
+fresh clone of commit 5b9f0e6, and the others are `signoff sim` runs of one bench on the
+commit named. The whole run had not finished every bench when these lines were written, so
+rows after ripple come from the single-bench runs.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Status | Run |
+|---|---|---|---|---|---|
+| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.107 mV (sample 3) | 0.147 mV (ff_hot, sample 3) | open: samples 1 and 2 give no figure (read common mode 7 to 10 mV off VOCM) | whole run |
+| Pedestal rms, stretch | 0.2 mV | 0.107 mV | 0.147 mV (ff_hot) | as above | whole run |
+| Ripple error, 3 samples | 1 mV | 0.89 mV (sample 3) | 0.94 mV (fs_hot, sample 3) | open: samples 1 and 2 and ss_cold, sf_cold give no figure | whole run |
+| Write-read INL | 3 mV | 0.21 mV | | met at tt | sim, bee9e2c |
+| Read settling at 20 ns | 0.2% | 0.024% | 0.29% (ss_cold) | open | sim, bee9e2c (tt, ff_hot, fs_hot) and eabfb5a (ss_cold, sf_cold) |
+| Read settling at the strobe, 21.5 ns after RD | | 0.005% | 0.18% (ss_cold) | printed | as above |
+| Droop over 1 us at 85 C | 1 mV | | 0.63 mV (ss_cold) | met at ss_cold | sim, eabfb5a |
+| Input-referred noise, .noise and kT/C estimate | 400 uV | 342 uV | 387 uV (ff_hot) | met | sim, bee9e2c and 6aaa6ce |
+| Power at tt | 1.8 mW | 1.30 mW | | met | sim, bee9e2c |
+| Column at tt, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | | met | sim, bee9e2c |
+| Differential loop phase margin | 60 deg | 86.7 deg | 85.1 deg (ff_hot) | met | sim, bee9e2c and 6aaa6ce |
+| Common-mode loop phase margin | 45 deg | 69.6 deg | 67.5 deg (sf_cold) | met | sim, bee9e2c and 6aaa6ce |
+| Start-up after a 1 us supply ramp | 2 us | 0.055 us | | met at tt | sim, 8ad0306 |
+| Cascode headroom at full-scale output | 30 mV | 44.5 mV | -10.9 mV (ss_cold) | open | sim, bee9e2c |
+| RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | met | drivers sim, fc5c7af |
+| Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | met | buffer sim, 3913443 |
+| Model, logic bench, flow | | | | not built | |
+
+The figures at the corners that the single-bench runs did not cover are in the whole run's
+table (build/signoff/kursa/spec/table.md of a CI run).
 
 The noise estimate integrates the amplifier and read switches from 10 kHz to 10 GHz at the
 output and the follower from 10 kHz to its write-path noise bandwidth, 1/(4RC), and adds the
