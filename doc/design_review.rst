@@ -102,7 +102,7 @@ doc/ci_budget.rst, on the schematic with estimated wire loads, at the worst corn
      - column starts with the CMFB control node at an operating point with no DC path to it,
        refreshes for 12 clocks with no read, and prints first_read_error_mv; startup shows
        the common mode settling with no read at all.
-     - first_read_error_mv 1.4 in the first cut; R1_RESULT
+     - first_read_error_mv 1.4 in the first cut; now 0.09 mV after the 12-clock refresh (sim, bee9e2c)
    * - R2
      - A held cell droops differentially when the write bus moves to the opposite full scale,
        through MW's drain junction on the floating plate A.
@@ -152,7 +152,7 @@ Review of the first cut
        that tracks an NMOS Vgs and a share of VDD. Not closed: a regulated folding node
        remains.
      - headroom at every corner (row cascode_headroom, at least 30 mV).
-     - C1_RESULT
+     - margin_mv -10.9 (ss_cold), 7.2 (sf_cold), 16.5 (fs_hot), 44.5 (tt); open, on signoff/pending (sim, bee9e2c)
    * - C2
      - The read is taken before 20 ns: RD closed on the delay line's last tap, 17.0 ns
        before the end of SMP at ss_cold, and the settle row measured at a fixed 20 ns.
@@ -161,7 +161,7 @@ Review of the first cut
        reports the error at the strobe.
      - drivers at every corner (row read_window, at least 20 ns); settle prints
        strobe_error_pct and rd_to_smp_ns.
-     - C2_RESULT
+     - rd_to_smp_ns 21.2 (ss_cold), 22.3 (tt); settle strobe_error_pct 0.18% (ss_cold) (drivers sim fc5c7af, settle sim eabfb5a)
    * - C3
      - Bench start state: the benches started the CMFB at the tt replica level, so at
        ss_cold the first reads came inside the CMFB's cold start.
@@ -171,7 +171,7 @@ Review of the first cut
        5 mV off VOCM, which also led to the CMFB and replica fixes.
      - Every whole-column bench at every corner; tests/test_measure.py holds the
        rejection's tests.
-     - C3_RESULT
+     - column at tt: every read within 5 mV of VOCM, 0 wrong reads (sim, bee9e2c); pedestal and ripple: samples 1 and 2 rejected at every corner, 7 to 10 mV, open (whole run)
    * - C4
      - Bench selects 2.5 ns after CLK, at the edge of the slow corners' read blanking; RD
        closed twice in settle at ss_cold.
@@ -179,7 +179,7 @@ Review of the first cut
      - The selects, XFER and VALID come from flops clocked by the drivers' CLKL; the
        measurement fails a run in which RD closes other than once before a strobe.
      - Every played bench at every corner; tests/test_measure.py.
-     - C4_RESULT
+     - no run failed the RD count in the whole run or the single-bench runs
    * - C5
      - Noise referred to the cell, not the input, and integrated from 1 MHz: 426.2 uV at
        ff_hot.
@@ -188,7 +188,7 @@ Review of the first cut
        closed-loop gain, the amplifier integrated from 10 kHz; the follower made 1 um long
        with degenerated sources (gain 0.99); the benches' summing bus made the array's own.
      - noise at every corner.
-     - C5_RESULT
+     - input_uv 386.8 (ff_hot), 342.1 (tt); follower gain 0.987 to 0.990 (sim, bee9e2c)
    * - C6
      - CI time: 62 minutes on 8 cores.
      - serious
@@ -196,16 +196,16 @@ Review of the first cut
        time step in the pedestal bench, a shorter startup record, each shown within 2% of
        the limits at tt and ss_cold.
      - doc/ci_budget.rst from the whole run.
-     - C6_RESULT
+     - whole run over 30 minutes (about an hour); open, on signoff/pending
    * - C7
      - Droop bench without reads during the hold.
      - minor
      - The droop pattern reads another cell every other clock of the hold.
      - droop at every corner.
-     - C7_RESULT
+     - droop_mv 0.63 (ss_cold, 85 C) (sim, eabfb5a)
    * - C8
      - Ideal levels in loop and noise (VSR 0.05 V, VOCM 0.55 V).
      - minor
      - Both benches take every level from kursa_bias fed with 10 uA.
      - loop and noise at every corner.
-     - C8_RESULT
+     - dm_phase_margin_deg 85.1 (ff_hot), cm 67.5 (sf_cold) (sim, bee9e2c)
