@@ -16,7 +16,39 @@ in the README's results.
 Minutes per bench and corner
 ----------------------------
 
-RUN_TABLE
+Wall minutes of each run, which with eight runs at a time is close to its CPU time, in the
+whole run from a fresh clone of commit 5b9f0e6. That run started at 03:21 and had spent 37
+minutes when this table was written, with the column, settle and the short benches still
+running, so only the benches that had finished are listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Total
+   * - pedestal (3 samples)
+     - 24.6
+     - 25.5
+     - 21.5
+     - 41.6
+     - 21.7
+     - 134.8
+   * - ripple (3 samples)
+     - 19.0
+     - 24.8
+     - 15.6
+     - 16.7
+     - 15.1
+     - 91.2
+
+The two benches that had finished already took 226 core-minutes, against the 190 that the
+plan allowed for the whole run. The whole run therefore takes about an hour on 8 cores and
+misses the 30-minute aim; that item is on signoff/pending.
 
 Time-step control
 -----------------
