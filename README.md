@@ -30,8 +30,8 @@ Every figure below comes from the schematics with estimated wire loads and junct
 Nothing here comes from an extracted layout or from the model, neither of which is built yet.
 The last column names the run: "whole run" is one `signoff run signoff/kursa.toml` from a
 fresh clone of commit 5b9f0e6, and the others are `signoff sim` runs of one bench on the
-commit named. The whole run had not finished every bench when these lines were written, so
-rows after ripple come from the single-bench runs.
+commit named. The whole run had not finished every bench when these lines were written, so the
+droop, noise, loop, start-up and the project's own rows come from the single-bench runs.
 
 | Row | Limit | tt | Worst corner | Status | Run |
 |---|---|---|---|---|---|
