@@ -38,13 +38,13 @@ droop, noise, loop, start-up and the project's own rows come from the single-ben
 | Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.107 mV (sample 3) | 0.147 mV (ff_hot, sample 3) | open: samples 1 and 2 give no figure (read common mode 7 to 10 mV off VOCM) | whole run |
 | Pedestal rms, stretch | 0.2 mV | 0.107 mV | 0.147 mV (ff_hot) | as above | whole run |
 | Ripple error, 3 samples | 1 mV | 0.89 mV (sample 3) | 0.94 mV (fs_hot, sample 3) | open: samples 1 and 2 and ss_cold, sf_cold give no figure | whole run |
-| Write-read INL | 3 mV | 0.21 mV | 1.31 mV (ss_cold) | met at four corners, sf_cold still running | whole run |
-| Read settling at 20 ns | 0.2% | 0.024% | 0.29% (ss_cold) | open | whole run (fs_hot 0.086% from sim, bee9e2c) |
+| Write-read INL | 3 mV | 0.21 mV | 1.31 mV (ss_cold) | met | whole run |
+| Read settling at 20 ns | 0.2% | 0.024% | 0.29% (ss_cold) | open; at most 0.085% at the other corners | whole run |
 | Read settling at the strobe, 21.5 to 23.1 ns after RD | | 0.005% | 0.18% (ss_cold) | printed | whole run |
 | Droop over 1 us at 85 C | 1 mV | | 0.63 mV (ss_cold) | met at ss_cold | sim, eabfb5a |
 | Input-referred noise, .noise and kT/C estimate | 400 uV | 342 uV | 387 uV (ff_hot) | met | sim, bee9e2c and 6aaa6ce |
 | Power at tt | 1.8 mW | 1.30 mW | | met | whole run |
-| Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at tt, ss_cold, ff_hot, fs_hot | met, sf_cold still running | whole run |
+| Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | met | whole run |
 | Differential loop phase margin | 60 deg | 86.7 deg | 85.1 deg (ff_hot) | met | sim, bee9e2c and 6aaa6ce |
 | Common-mode loop phase margin | 45 deg | 69.6 deg | 67.5 deg (sf_cold) | met | sim, bee9e2c and 6aaa6ce |
 | Start-up after a 1 us supply ramp | 2 us | 0.055 us | | met at tt | sim, 8ad0306 |
