@@ -155,7 +155,7 @@ WRITE_LINES = ("wsel",)
 
 # The CMFB's control node has no DC path, so each bench starts with it off level and first
 # runs this many clocks of refresh alone, until the CMFB has reached its switched steady state.
-LEAD_IN = 16                  # periods, even, because transfers start on even periods
+REFRESH_CLOCKS = 16                  # periods, even, because transfers start on even periods
 
 
 class Sequence:
@@ -289,22 +289,22 @@ def ripple_supply(starts, stop):
 
 def ripple(outdir):
     sequence = Sequence()
-    value = {k: 0.0 for k in range(LEAD_IN + 1)}
+    value = {k: 0.0 for k in range(REFRESH_CLOCKS + 1)}
     passes = 1 + len(RIPPLE_PHASES)
     for run in range(passes):
-        first = LEAD_IN + RIPPLE_PASS * run
+        first = REFRESH_CLOCKS + RIPPLE_PASS * run
         for cell in range(1, RIPPLE_PASS + 1):
             sequence.write(cell, first + cell)    # cell sampled at CLK edge first + cell + 1
             level = RIPPLE_LEVELS[cell - 1] if cell <= len(RIPPLE_LEVELS) else 0.0
             value[first + cell] = level
         for index in range(len(RIPPLE_LEVELS)):
             sequence.read(index + 1, first + 2 + 2 * index)
-    stop = rise(LEAD_IN + RIPPLE_PASS * (passes - 1) + 2 + 2 * len(RIPPLE_LEVELS)) + 5.0
+    stop = rise(REFRESH_CLOCKS + RIPPLE_PASS * (passes - 1) + 2 + 2 * len(RIPPLE_LEVELS)) + 5.0
     sequence.toggle_xfer(stop)
     # each rippled pass starts just after the last strobe of the pass before it, which ends the
     # transfer that starts in the pass's period 2n and closes on the next clock
     last_strobe = 2 * len(RIPPLE_LEVELS) + 1
-    starts = [(rise(LEAD_IN + RIPPLE_PASS * (run - 1) + last_strobe) + PERIOD / 2 + 1.0, phase)
+    starts = [(rise(REFRESH_CLOCKS + RIPPLE_PASS * (run - 1) + last_strobe) + PERIOD / 2 + 1.0, phase)
               for run, (_, phase) in enumerate(RIPPLE_PHASES, start=1)]
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop), ripple_supply(starts, stop),
              *shaper_sources(value, 1, max(value)), *sequence.sources()]
@@ -313,13 +313,13 @@ def ripple(outdir):
 
 # PEDESTAL: ZERO INTO EVERY CELL, EACH READ AS SOON AS THE READ RATE ALLOWS
 # Cell c is written in period c + 1 and read in the transfer that starts in period 2c + 2,
-# after the lead-in.
+# after the opening refresh.
 def pedestal(outdir):
     sequence = Sequence()
     for cell in range(CELLS):
-        sequence.write(cell, LEAD_IN + cell + 1)
-        sequence.read(cell, LEAD_IN + 2 * cell + 2)
-    stop = rise(LEAD_IN + 2 * CELLS + 2) + 5.0
+        sequence.write(cell, REFRESH_CLOCKS + cell + 1)
+        sequence.read(cell, REFRESH_CLOCKS + 2 * cell + 2)
+    stop = rise(REFRESH_CLOCKS + 2 * CELLS + 2) + 5.0
     sequence.toggle_xfer(stop)
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop),
              "VSHP shp_p 0 0.2", "VSHN shp_n 0 0.2", *sequence.sources()]
@@ -336,7 +336,7 @@ SETTLE_NORMAL = 4             # the normal read's transfer period
 
 def settle(outdir):
     sequence = Sequence()
-    first = LEAD_IN
+    first = REFRESH_CLOCKS
     sequence.write(0, first + 1)                  # +300 mV, sampled at the next CLK edge
     sequence.write(1, first + 2)                  # -300 mV
     sequence.write(2, first + 3)                  # +300 mV, the normal read
@@ -368,7 +368,7 @@ HOLD = 1000.0
 
 def droop(outdir):
     sequence = Sequence()
-    first = LEAD_IN
+    first = REFRESH_CLOCKS
     sequence.write(0, first + 1)                  # short hold: sampled at the next CLK edge
     sequence.write(1, first + 2)                  # long hold
     short = first + 2                             # transfer from the falling edge of this period
