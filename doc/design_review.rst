@@ -188,7 +188,7 @@ Review of the first cut
        closed-loop gain, the amplifier integrated from 10 kHz; the follower made 1 um long
        with degenerated sources (gain 0.99); the benches' summing bus made the array's own.
      - noise at every corner.
-     - input_uv 386.8 (ff_hot), 342.1 (tt); follower gain 0.987 to 0.990 (sim, bee9e2c)
+     - input_uv 386.8 (ff_hot), 342.1 (tt) (whole run); follower gain 0.987 to 0.990
    * - C6
      - CI time: 62 minutes on 8 cores.
      - serious
@@ -202,10 +202,10 @@ Review of the first cut
      - minor
      - The droop pattern reads another cell every other clock of the hold.
      - droop at every corner.
-     - droop_mv 0.63 (ss_cold, 85 C) (sim, eabfb5a)
+     - droop_mv 0.63 (ss_cold, 85 C) (whole run)
    * - C8
      - Ideal levels in loop and noise (VSR 0.05 V, VOCM 0.55 V).
      - minor
      - Both benches take every level from kursa_bias fed with 10 uA.
      - loop and noise at every corner.
-     - dm_phase_margin_deg 85.1 (ff_hot), cm 67.5 (sf_cold) (sim, bee9e2c)
+     - dm_phase_margin_deg 85.1 (ff_hot), cm 65.5 (sf_cold) (whole run)

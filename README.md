@@ -30,8 +30,8 @@ Every figure below comes from the schematics with estimated wire loads and junct
 Nothing here comes from an extracted layout or from the model, neither of which is built yet.
 The last column names the run: "whole run" is one `signoff run signoff/kursa.toml` from a
 fresh clone of commit 5b9f0e6, and the others are `signoff sim` runs of one bench on the
-commit named. The whole run had not finished every bench when these lines were written, so the
-droop, noise, loop, start-up and the project's own rows come from the single-bench runs.
+commit named. The whole run had not finished every bench when these lines were written, so start-up and
+the project's own rows come from the single-bench runs.
 
 | Row | Limit | tt | Worst corner | Status | Run |
 |---|---|---|---|---|---|
@@ -41,12 +41,12 @@ droop, noise, loop, start-up and the project's own rows come from the single-ben
 | Write-read INL | 3 mV | 0.21 mV | 1.31 mV (ss_cold) | met | whole run |
 | Read settling at 20 ns | 0.2% | 0.024% | 0.29% (ss_cold) | open; at most 0.085% at the other corners | whole run |
 | Read settling at the strobe, 21.5 to 23.1 ns after RD | | 0.005% | 0.18% (ss_cold) | printed | whole run |
-| Droop over 1 us at 85 C | 1 mV | | 0.63 mV (ss_cold) | met at ss_cold | sim, eabfb5a |
-| Input-referred noise, .noise and kT/C estimate | 400 uV | 342 uV | 387 uV (ff_hot) | met | sim, bee9e2c and 6aaa6ce |
+| Droop over 1 us at 85 C | 1 mV | 0.22 mV | 0.63 mV (ss_cold) | met | whole run |
+| Input-referred noise, .noise and kT/C estimate | 400 uV | 342 uV | 387 uV (ff_hot) | met | whole run |
 | Power at tt | 1.8 mW | 1.30 mW | | met | whole run |
 | Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | met | whole run |
-| Differential loop phase margin | 60 deg | 86.7 deg | 85.1 deg (ff_hot) | met | sim, bee9e2c and 6aaa6ce |
-| Common-mode loop phase margin | 45 deg | 69.6 deg | 67.5 deg (sf_cold) | met | sim, bee9e2c and 6aaa6ce |
+| Differential loop phase margin | 60 deg | 86.7 deg | 85.1 deg (ff_hot) | met | whole run |
+| Common-mode loop phase margin | 45 deg | 69.6 deg | 65.5 deg (sf_cold) | met | whole run |
 | Start-up after a 1 us supply ramp | 2 us | 0.055 us | | met at tt | sim, 8ad0306 |
 | Cascode headroom at full-scale output | 30 mV | 44.5 mV | -10.9 mV (ss_cold) | open | sim, bee9e2c |
 | RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | met | drivers sim, fc5c7af |
