@@ -146,9 +146,9 @@ Patterns
   two full-scale cells only. With four cells at +300, -100, +100 and -300 mV, the two
   +/-100 mV cells erred by at most 0.38 mV where the full-scale cells of the same pass erred
   by up to 1.39 mV, in every pass of two samples at tt and at ss_cold.
-- The startup bench records 0.6 us after the ramp instead of 1 us. The column reaches its
-  levels about 0.1 us after the ramp, and the measurement fails a record still moving at its
-  end.
+- The startup bench was cut to 0.6 us after the ramp, and at ss_cold the whole run found the
+  output common mode still moving at its end: it sat near 0.15 V for 0.3 us after the ramp
+  and then overshot to 0.82 V. The record is now 1.5 us after the ramp.
 - Each bench that plays the logic refreshes the CMFB for 16 clocks (400 ns) before its first
   write, which costs about a fifth of a pedestal run. A DC search of the start level was
   tried instead and dropped (doc/design_notes.rst).

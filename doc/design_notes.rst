@@ -318,3 +318,9 @@ Read common mode under mismatch (open)
    that the replica sets on VCMB, and the replica is one thirteenth of a half amplifier, so
    its own mismatch moves that level. A larger replica, or a CMFB whose steady state does not
    rest on a replica, is the fix that remains.
+
+Slow common-mode start at ss_cold
+   In the whole run the startup bench at ss_cold found the output common mode near 0.15 V
+   for 0.3 us after the supply ramp, then 0.82 V, and still moving at the end of a 0.6 us
+   record. The record is 1.5 us after the ramp again, and the CMFB's start from a low output
+   is listed for the next pass.
