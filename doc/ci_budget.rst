@@ -17,9 +17,8 @@ Minutes per bench and corner
 ----------------------------
 
 Wall minutes of each run, which with eight runs at a time is close to its CPU time, in the
-whole run from a fresh clone of commit 5b9f0e6. That run started at 03:21 and had spent 37
-minutes when this table was written, with the column, settle and the short benches still
-running, so only the benches that had finished are listed.
+whole run from a fresh clone of commit 5b9f0e6. The whole ``.ci/run`` took 52.5 minutes
+(3149 s), of which the spec check took 3087 s; only the two longest benches are listed.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +45,8 @@ running, so only the benches that had finished are listed.
      - 15.1
      - 91.2
 
-The two benches that had finished already took 226 core-minutes, against the 190 that the
-plan allowed for the whole run. The whole run therefore takes about an hour on 8 cores and
-misses the 30-minute aim; that item is on signoff/pending.
+These two benches alone took 226 core-minutes, against the 190 that the plan allowed for the
+whole run, and the run misses the 30-minute aim; that item is on signoff/pending.
 
 Time-step control
 -----------------
