@@ -47,7 +47,7 @@ the project's own rows come from the single-bench runs.
 | Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | met | whole run |
 | Differential loop phase margin | 60 deg | 86.7 deg | 85.1 deg (ff_hot) | met | whole run |
 | Common-mode loop phase margin | 45 deg | 69.6 deg | 65.5 deg (sf_cold) | met | whole run |
-| Start-up after a 1 us supply ramp | 2 us | 0.055 us | no figure at ss_cold: still moving 0.6 us after the ramp, record now 1.5 us | open at ss_cold | whole run, tt from sim 8ad0306 |
+| Start-up after a 1 us supply ramp | 2 us | 0.055 us | 0.71 us (ss_cold, 1.5 us record) | met | sim, 8ad0306 (tt) and final commit (ss_cold) |
 | Cascode headroom at full-scale output | 30 mV | 44.5 mV | -10.9 mV (ss_cold) | open | sim, bee9e2c |
 | RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | met | drivers sim, fc5c7af |
 | Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | met | buffer sim, 3913443 |
