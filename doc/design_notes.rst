@@ -169,9 +169,9 @@ A searched start fails to converge at the cold corners
 Ripple in five transients
    The ripple bench ran a clean transient and four rippled ones for every mismatch sample,
    each with its own operating point and a rerun of the same writes. The bench now runs one
-   transient of five passes over the same four cells, with the supply's ripple switched on
+   transient of five passes over the same two full-scale cells, with the supply's ripple switched on
    and moved to the next phase just after the last strobe of each pass, and each pass is
-   eight clocks long, just what four reads at 20 MHz need.
+   four clocks long, just what two reads at 20 MHz need.
 
 Outputs outside the cascodes' range at the slow corners
    At full-scale output the low side put the NMOS cascodes in triode at ss_cold. The high side
