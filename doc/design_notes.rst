@@ -310,14 +310,24 @@ Read settling at ss_cold (open)
    - With the amplifier's wider cascodes, new replica and CMFB, and the bias bypass: 0.292%
      at 20 ns and 0.185% at the strobe, 21.5 ns after RD closes.
 
-Read common mode under mismatch (open)
-   Without mismatch the read common mode sits within 3.2 mV of VOCM at every corner. With the
+Read common mode under mismatch
+   Without mismatch the read common mode sat within 3.2 mV of VOCM at every corner. With the
    kit's mismatch, two of the three fixed-seed samples of the pedestal and ripple benches put
-   it 7 to 10 mV above VOCM at every corner, so the measurement rejects their reads and those
-   runs give no figure. The switched-capacitor CMFB settles where the core needs the CMC level
-   that the replica sets on VCMB, and the replica is one thirteenth of a half amplifier, so
-   its own mismatch moves that level. A larger replica, or a CMFB whose steady state does not
-   rest on a replica, is the fix that remains.
+   it 7 to 10 mV above VOCM at every corner (+9.3, +8.0 and +1.7 mV at tt), so the
+   measurement rejected their reads. The switched-capacitor CMFB settles where the core
+   needs the CMC level that the replica sets on VCMB. Half of the folding current ran from
+   VCMB, so an error of VCMB moved the CMC level that the other half needed the other way,
+   and the output common mode moved by twice the error. The replica was one thirteenth of a
+   half amplifier, with a 3 um by 0.5 um folding source pair (sigma of Vt 2.3 mV). At tt,
+   sample 1, a run with the kit's mismatch switched off (mm_ok=0) in the OTA and its replica
+   alone read +0.3 mV; with it off in the CMFB, the bias or the feedback network alone, the
+   reads stayed at +8 to +9 mV. Switching a block off also redraws the blocks after it in the
+   netlist, so the runs for the buffer, array and drivers told nothing. The CMFB now drives all of the folding current (XNC m=26), and the replica is
+   four thirteenths of a half amplifier (56 uA more, 0.07 mW). Its folding source is 2.7%
+   narrower than four thirteenths, which centres the read common mode. The first three reads
+   of the pedestal bench, three samples at each corner, now sit between -2.2 and +2.7 mV of
+   VOCM (2.7 mV at ss_cold, sample 1). The loop bench gives a common-mode phase margin of
+   59.3 degrees at sf_cold, against 65.5 before.
 
 Slow common-mode start at ss_cold
    In the whole run the startup bench at ss_cold found the output common mode near 0.15 V

@@ -20,16 +20,18 @@ XCVBL VBL VDD cap_cmim w=18.2u l=18.2u ; 0.5 pF
 XCIB IB VDD cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * REPLICA
-* One thirteenth of a half amplifier, with every device but the cascodes at the core's Vds, so that VCMB is the
-* gate level the folding sources need at the core's own operating point. Its folding node is
-* held by its own boost, as the core's, and its input device sees the summing nodes.
-XPR1 TAILR IB VDD VDD sg13_lv_pmos w=5.54u l=0.5u as=1.884p ad=1.884p ps=11.76u pd=11.76u ; half tail over 13
-XPRP FOLDR SUMP TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u ; input device over 13, half on each summing node
-XPRN FOLDR SUMN TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u
-XPR2 LOADR VBL VDD VDD sg13_lv_pmos w=3.69u l=0.5u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; load over 13
-XPKR VCMB VCP LOADR VDD sg13_lv_pmos w=9.85u l=0.5u as=3.349p ad=3.349p ps=20.38u pd=20.38u ; cascode over 13
-XNKR VCMB VCNR FOLDR VSS sg13_lv_nmos w=3.69u l=0.3u as=1.255p ad=1.255p ps=8.06u pd=8.06u ; cascode over 13, its drain at VCMB rather than the output level
-XNR FOLDR VCMB VSS VSS sg13_lv_nmos w=2.975u l=0.5u as=1.012p ad=1.012p ps=6.63u pd=6.63u m=2 ; both folding sources over 13, less 0.8% against the charge of the CMFB switches
+* Four thirteenths of a half amplifier, with every device but the cascodes at the core's Vds,
+* so that VCMB is the gate level the folding sources need at the core's own operating point.
+* Its folding node is held by its own boost, as the core's, and its input devices see the
+* summing nodes. Four units rather than one halve its Vt mismatch, which sets the output
+* common mode under mismatch one for one.
+XPR1 TAILR IB VDD VDD sg13_lv_pmos w=5.54u l=0.5u as=1.884p ad=1.884p ps=11.76u pd=11.76u m=4 ; half tail, 4/13
+XPRP FOLDR SUMP TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u m=4 ; input device, 4/13, half on each summing node
+XPRN FOLDR SUMN TAILR TAILR sg13_lv_pmos w=2.46u l=0.13u as=0.836p ad=0.836p ps=5.6u pd=5.6u m=4
+XPR2 LOADR VBL VDD VDD sg13_lv_pmos w=3.69u l=0.5u as=1.255p ad=1.255p ps=8.06u pd=8.06u m=4 ; load, 4/13
+XPKR VCMB VCP LOADR VDD sg13_lv_pmos w=9.85u l=0.5u as=3.349p ad=3.349p ps=20.38u pd=20.38u m=4 ; cascode, 4/13
+XNKR VCMB VCNR FOLDR VSS sg13_lv_nmos w=3.69u l=0.3u as=1.255p ad=1.255p ps=8.06u pd=8.06u m=4 ; cascode, 4/13, its drain at VCMB rather than the output level
+XNR FOLDR VCMB VSS VSS sg13_lv_nmos w=2.92u l=0.5u as=0.993p ad=0.993p ps=6.52u pd=6.52u m=8 ; both folding sources, 4/13, less 2.7% against the charge of the CMFB switches
 XNAR VCNR FOLDR VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the core's boost device at its current
 XPAR VCNR IB VDD VDD sg13_lv_pmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u m=2
 XCAR VCNR VSS cap_cmim w=11.5u l=11.5u
@@ -41,10 +43,10 @@ XP1 FN SUMP TAIL TAIL sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=1
 XP2 FP SUMN TAIL TAIL sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=8
 
 * FOLDING SOURCES
-XNF1 FN VCMB VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=13 ; fixed half of 240 uA, wide for Vdsat 0.17 V at ff_hot
-XNF2 FP VCMB VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=13
-XNC1 FN CMC VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=13 ; CMFB half
-XNC2 FP CMC VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=13
+* The CMFB drives all of the folding current. With half of it on VCMB, an error of VCMB
+* moved the output common mode twice over.
+XNC1 FN CMC VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=26 ; 240 uA, wide for Vdsat 0.17 V at ff_hot
+XNC2 FP CMC VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=26
 
 * CASCODES
 * Keep the cascode branches near 65 uA. At 48 uA a full-scale transfer overshoots by
