@@ -1,5 +1,6 @@
 KURSA column: 32-level pattern written and read back in 1-cell and 3-cell modes
 .include benches/dut.inc
+.include benches/start.inc
 .include benches/logic.inc
 .include tests/cases/column_pattern.inc
 
@@ -16,7 +17,7 @@ VCK clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany) v(ra0) v(ra1) v(ra2) v(ra3) v(ra4) v(error) i(vsup)
 save v(xcol.bp0) v(xcol.wrn0) v(xcol.bp1) v(xcol.wrn1) v(xcol.rst)
-tran 0.5n $&t_stop
+tran 0.5n $&t_stop 0 2n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vocm = v(xcol.vocm)

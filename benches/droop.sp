@@ -1,5 +1,6 @@
 KURSA column: +300 mV held 1 us with the write bus at -300 mV, against one clock of hold
 .include benches/dut.inc
+.include benches/start.inc
 .include benches/player.inc
 .include tests/cases/droop_pattern.inc
 
@@ -11,7 +12,7 @@ RSUP vsup avdd 0.5
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)
 save v(xcol.xarr.xc1.plbp) v(xcol.xarr.xc1.plbn)
-tran 1n $&t_stop
+tran 1n $&t_stop 0 2n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vocm = v(xcol.vocm)

@@ -50,9 +50,9 @@ def shaper_sources(value, first_sample_edge, last):
 
 # COLUMN: THE LOGIC RUNS THE PIPELINE
 # Sample k is stamped at the logic's clock edge k (the first with rst_n high is 0) and taken
-# at CLK edge k + 1. The logic can't run an operating-point search, so the column starts with
-# the CMFB off level and the first PREROLL samples are written but never read, while XFER
-# refreshes the CMFB. 1-cell triggers then take every second sample for 32 clocks, and 3-cell
+# at CLK edge k + 1. The column starts with the output common mode held at VOCM in the
+# operating point (benches/start.inc), and the first PREROLL samples are written but never
+# read, while XFER refreshes the CMFB. 1-cell triggers then take every second sample for 32 clocks, and 3-cell
 # triggers take three samples every six clocks. With latency 2 and a short queue no cell is
 # ever skipped, so sample k sits in cell k mod 32, and the second pass writes into cells last
 # read (even) or last written by an unread sample (odd).
@@ -153,9 +153,10 @@ def column(outdir):
 # it, so the flops launch at the corner's own CLKL and the data adds no time step of its own.
 WRITE_LINES = ("wsel",)
 
-# The CMFB's control node has no DC path, so each bench starts with it off level and first
-# runs this many clocks of refresh alone, until the CMFB has reached its switched steady state.
-REFRESH_CLOCKS = 16                  # periods, even, because transfers start on even periods
+# Each bench starts with the output common mode held at VOCM in the operating point
+# (benches/start.inc), and first runs this many clocks of refresh alone, until the CMFB has
+# taken up its switched steady state.
+REFRESH_CLOCKS = 4                   # periods, even, because transfers start on even periods
 
 
 class Sequence:
@@ -397,8 +398,10 @@ def droop(outdir):
 
 
 # STARTUP: SUPPLY RAMP WITH THE CLOCK RUNNING AND NO CELL SELECTED
+# Every level is within 1% of final 0.21 us after the ramp at ss_cold and sf_cold. The
+# measurement fails a record whose last four read cycles still move.
 RAMP = 1000.0
-AFTER_RAMP = 1500.0
+AFTER_RAMP = 800.0
 
 
 def startup(outdir):

@@ -1,5 +1,6 @@
 KURSA column: zero input into every cell, read back, pedestal spread
 .include benches/dut.inc
+.include benches/start.inc
 .include benches/player.inc
 .include tests/cases/pedestal_pattern.inc
 
@@ -16,7 +17,7 @@ RSUP vsup avdd 0.5
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)
-tran 1n $&t_stop
+tran 1n $&t_stop 0 2n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vocm = v(xcol.vocm)

@@ -1,5 +1,6 @@
 KURSA column: a normal read, then full-scale reads with a 200 ns transfer
 .include benches/dut.inc
+.include benches/start.inc
 .include benches/player.inc
 .include tests/cases/settle_pattern.inc
 
