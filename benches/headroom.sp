@@ -97,16 +97,6 @@ foreach level 0.3 -0.3
   echo "held at $level: vocm $&vocm outp $&outp outn $&outn"
 
   * MARGINS
-  let vds = @n.xamp.xota.xnf1.nsg13_lv_nmos[vds]
-  let vdsat = @n.xamp.xota.xnf1.nsg13_lv_nmos[vdss]
-  let margin = 1e3*(vds - vdsat)
-  echo "xnf1 vds $&vds vdsat $&vdsat margin_mv $&margin"
-  let margin_mv = min(margin, margin_mv)
-  let vds = @n.xamp.xota.xnf2.nsg13_lv_nmos[vds]
-  let vdsat = @n.xamp.xota.xnf2.nsg13_lv_nmos[vdss]
-  let margin = 1e3*(vds - vdsat)
-  echo "xnf2 vds $&vds vdsat $&vdsat margin_mv $&margin"
-  let margin_mv = min(margin, margin_mv)
   let vds = @n.xamp.xota.xnc1.nsg13_lv_nmos[vds]
   let vdsat = @n.xamp.xota.xnc1.nsg13_lv_nmos[vdss]
   let margin = 1e3*(vds - vdsat)

@@ -401,7 +401,7 @@ def droop(outdir):
 # Every level is within 1% of final 0.21 us after the ramp at ss_cold and sf_cold. The
 # measurement fails a record whose last four read cycles still move.
 RAMP = 1000.0
-AFTER_RAMP = 800.0
+AFTER_RAMP = 500.0
 
 
 def startup(outdir):

@@ -2,9 +2,8 @@ CROSSINGS_CONFIG  := crossings/kursa_crossings.toml
 CROSSINGS_CORNERS := x_ss_cold_tm,x_ff_hot_lv,x_ss_cold_bcs,x_ff_hot_wcs
 CROSSINGS_OUT     := build/crossings
 
-# Each block's shortest bench; headroom joins the amplifier's once the project has it.
-CROSSINGS_BENCHES := drivers buffer bias loop settle \
-  $(shell grep -q '^name = "headroom"' $(CONFIG) && echo headroom)
+# Each block's shortest bench; the amplifier has two, loop and headroom.
+CROSSINGS_BENCHES := drivers buffer bias loop headroom settle
 
 .PHONY: crossings
 

@@ -16,37 +16,164 @@ in the README's results.
 Minutes per bench and corner
 ----------------------------
 
-Wall minutes of each run, which with eight runs at a time is close to its CPU time, in the
-whole run from a fresh clone of commit 5b9f0e6. The whole ``.ci/run`` took 52.5 minutes
-(3149 s), of which the spec check took 3087 s; only the two longest benches are listed.
+MINUTES_TABLE
+
+Changes that cut the run, compared at tt and ss_cold
+----------------------------------------------------
+
+Each change below was run at tt and ss_cold on the same sources with and without it, and
+kept only if no binding figure moved by more than 2% of its limit. Pedestal and ripple ran
+their first two mismatch samples. "Before" is the benches of commit e312cc2, "after" those
+of the commit that adds this section.
+
+Settled start, four refresh clocks and a 2 ns step limit. Each bench that plays the logic
+now starts with the output common mode held at VOCM in the operating point
+(benches/start.inc) and refreshes the CMFB for 4 clocks before its first write instead of
+16 from the rail, which cuts 300 ns from each run. Pedestal, ripple, droop and column also
+limit the time step to 2 ns instead of 1 ns (0.5 ns in the column bench):
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Figure
+     - Corner, sample
+     - Before
+     - After
+     - Move, share of the limit
+   * - pedestal.rms_mv
+     - tt, 1 and 2
+     - 0.14192, 0.13710
+     - 0.14200, 0.13705
+     - 0.02%, 0.01% of 0.5 mV
+   * - pedestal.rms_mv
+     - ss_cold, 1 and 2
+     - 0.09531, 0.09646
+     - 0.09546, 0.09643
+     - 0.03%, 0.01% of 0.5 mV
+   * - ripple.error_mv
+     - tt, 1 and 2
+     - 0.84483, 0.83128
+     - 0.84819, 0.83073
+     - 0.34%, 0.06% of 1 mV
+   * - ripple.error_mv
+     - ss_cold, 1 and 2
+     - rejected (read common mode +5.7 mV)
+     - rejected (+5.7 mV)
+     - every read's output and common mode within 0.1 mV
+   * - droop.droop_mv
+     - tt, ss_cold
+     - 0.21841, 0.63524
+     - 0.22096, 0.64121
+     - 0.26%, 0.60% of 1 mV
+   * - settle.error_pct
+     - tt, ss_cold
+     - 0.023839, 0.30390
+     - 0.024037, 0.30392
+     - 0.10%, 0.01% of 0.2%
+   * - column.inl_mv
+     - tt, ss_cold
+     - 0.23754, 1.1549
+     - 0.21588, 1.1750
+     - 0.72%, 0.67% of 3 mV
+   * - column.power_mw
      - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-     - Total
-   * - pedestal (3 samples)
-     - 24.6
-     - 25.5
-     - 21.5
-     - 41.6
-     - 21.7
-     - 134.8
-   * - ripple (3 samples)
-     - 19.0
-     - 24.8
-     - 15.6
-     - 16.7
-     - 15.1
-     - 91.2
+     - 1.3727
+     - 1.3715
+     - 0.07% of 1.8 mW
+   * - column.wrong_reads
+     - tt, ss_cold
+     - 0, 0
+     - 0, 0
+     - none
 
-These two benches alone took 226 core-minutes, against the 190 that the plan allowed for the
-whole run, and the run misses the 30-minute aim; that item is on signoff/pending.
+The settle bench keeps its 0.2 ns step limit, and the column bench its 12 unread samples;
+see the rejected changes below.
+
+Start-up record. The startup bench now ends 0.5 us after the ramp instead of 1.5 us. Every
+level is within 1% of its final value 0.21 us after the ramp at ss_cold and sf_cold (the
+worst corners), and the measurement fails a record whose last four read cycles still move.
+startup.ready_us read 0.2051 us at ss_cold with the 1.5 us record, and 0.2051 us at ss_cold
+and 0.0551 us at tt when the measurement was run on the first 0.5 us after the ramp of
+0.8 us records.
+
+Rejected changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figure, corner, sample
+     - Without, with
+     - Move, share of the limit
+   * - settle step limit 1 ns instead of 0.2 ns
+     - settle.error_pct, ss_cold
+     - 0.30392, 0.29223
+     - 5.8% of 0.2%
+   * - column with 4 unread samples instead of 12
+     - column.inl_mv, ss_cold
+     - 1.1750, 1.0439
+     - 4.4% of 3 mV
+   * - chgtol=1e-13 for the whole configuration
+     - settle.error_pct, ss_cold
+     - 0.29223, 0.32603
+     - 17% of 0.2%
+   * - chgtol=1e-13 in the ripple bench
+     - ripple.error_mv, tt, 2
+     - 0.83073, 0.86616
+     - 3.5% of 1 mV
+   * - xtrtol=14 in the ripple bench
+     - ripple.error_mv, tt, 1
+     - 0.84819, 0.81406
+     - 3.4% of 1 mV
+   * - xtrtol=14 in the droop bench
+     - droop.droop_mv, tt
+     - 0.22096, 0.03921
+     - 18% of 1 mV
+   * - xtrtol=14 in the startup bench
+     - startup.ready_us, ss_cold
+     - 0.2051, 0.3051
+     - 5% of 2 us
+
+With 4 unread samples each level lands in another cell, and the INL that the pattern finds
+moves with it, so the 12 stay. xtrtol=14 in the column bench moved its INL by 0.18% of the
+limit at tt but cut its run by only 7%, so it was not kept.
+
+Time step of the pedestal bench. The pedestal bench sets ``chgtol=1e-13`` and, in its
+control block, ``xtrtol=14``, which together cut its run by about half. Every read there is
+the same zero-input operation. Against the configuration's own control, on the sources of
+this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - pedestal.rms_mv, configuration's control
+     - chgtol 1e-13
+     - chgtol 1e-13 and xtrtol 14
+     - Largest move, share of 0.5 mV
+   * - tt, 1
+     - 0.13878
+     - 0.14200
+     - 0.13576
+     - 1.25%
+   * - tt, 2
+     - 0.13701
+     - 0.13705
+     - 0.13732
+     - 0.06%
+   * - ss_cold, 1
+     - 0.09403
+     - 0.09546
+     - 0.09375
+     - 0.34%
+   * - ss_cold, 2
+     - 0.09362
+     - 0.09643
+     - 0.09283
+     - 0.72%
+
+The largest move is taken against the configuration's control or against chgtol alone,
+whichever is larger.
 
 Time-step control
 -----------------
@@ -100,42 +227,6 @@ off VOCM:
 The column bench ran in 24.6 minutes of CPU with trtol 1 at tt and 12.9 with xtrtol=7, with
 other runs sharing the machine.
 
-The pedestal bench alone also sets ``chgtol=1e-13``, which cuts its time points by about a
-third. Its 32 reads are the same zero-input operation, so the spread is insensitive to the
-charge tolerance. It was compared with the configuration's own control only together with
-``xtrtol=14``, set for the whole configuration in a trial on commit 15587b6 (with the
-common-mode rejection lifted), which halved the time points (7390 to 3942 at tt):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, sample
-     - pedestal.rms_mv, xtrtol=7
-     - xtrtol=14, chgtol=1e-13
-     - Move, share of 0.5 mV
-   * - tt, 1
-     - 0.1392
-     - 0.1336
-     - 1.1%
-   * - tt, 2
-     - 0.1390
-     - 0.1375
-     - 0.3%
-   * - ss_cold, 1
-     - 0.0948
-     - 0.0932
-     - 0.3%
-   * - ss_cold, 2
-     - 0.0939
-     - 0.0902
-     - 0.7%
-
-The same pair moved the ripple bench's figure from 0.87 to 9.6 mV in one ss_cold sample, so
-neither is set for the configuration. The deck's own ``xtrtol=14`` never took effect over the
-configuration's value, so the bench keeps the charge tolerance alone. A comparison of the
-charge tolerance alone on the final sources was started and stopped unfinished, so it is
-not recorded; until it is, the pedestal's figures carry that untested setting.
-
 Patterns
 --------
 
@@ -144,11 +235,10 @@ Patterns
   two full-scale cells only. With four cells at +300, -100, +100 and -300 mV, the two
   +/-100 mV cells erred by at most 0.38 mV where the full-scale cells of the same pass erred
   by up to 1.39 mV, in every pass of two samples at tt and at ss_cold.
-- The startup bench was cut to 0.6 us after the ramp, and at ss_cold the whole run found the
-  output common mode still moving at its end: it sat near 0.15 V for 0.3 us after the ramp
-  and then overshot to 0.82 V. The record is now 1.5 us after the ramp.
-- Each bench that plays the logic refreshes the CMFB for 16 clocks (400 ns) before its first
-  write, which costs about a fifth of a pedestal run. A DC search of the start level was
-  tried instead and dropped (doc/design_notes.rst).
 - Running eight at a time costs little: eight copies of the settle bench took 117 to 124 s
   each, against 114 s alone, so ``signoff run`` keeps its default of one run a core.
+- Device evaluation is 87% of a pedestal run: ngspice's rusage at tt gave 120 s of load in a
+  137 s transient of 620 ns and 9874 iterations, about 12 ms an iteration. In one period of
+  that record, 35 of its 87 time points lie within 1 ns after a breakpoint of the clock or
+  the flops, most of the others follow the drivers' and the amplifier's edges, and about ten
+  are set by the step limit.

@@ -149,10 +149,12 @@ Benches started at the typical corner's levels
    settled_start.inc started the CMFB's control node at the tt replica level (0.365 V) with
    the outputs at 0.55 V at every corner. At ss_cold the replica sits at 0.430 V, so the
    output common mode climbed to 0.77 V and the first reads were taken inside the CMFB's cold
-   start. Every whole-column bench now starts with the control node where its operating point
-   leaves it and refreshes the CMFB for 16 clocks (the column bench writes 12 unread samples)
-   before its first write, and the measurement rejects a read whose common mode lies more
-   than 5 mV from VOCM.
+   start. The benches then started with the control node where their operating point left
+   it, with the outputs near the rail, and refreshed the CMFB for 16 clocks before the first
+   write. Now a bench source (benches/start.inc) holds the output common mode at VOCM through
+   the control node in the operating point alone, and four clocks of refresh follow; the
+   column bench keeps its 12 unread samples. The measurement rejects a read whose common mode
+   lies more than 5 mV from VOCM.
 
 Start resistor to the replica rails the outputs
    A first settled start tied the control node to VCMB through 1 GOhm. The leakage of the off
@@ -285,6 +287,15 @@ Ripple read error from the output common mode at ss_cold
    MW's n-well to plate A gave 3.8 mV, and a wider MW with a wider dummy 3.0 mV, but it raised
    droop at ss_cold and 85 C from 0.66 to 1.13 mV, so neither was kept.
 
+   With the amplifier whose CMFB drives all of the folding current, the two ss_cold samples
+   err by at most 0.85 mV, but the measurement rejects them: in the passes whose ripple edge
+   falls between the refresh and the strobe, the read common mode rises by about 4 mV and
+   VOCM falls by about 4 mV (5.7 to 10.4 mV apart, against 5 mV). At tt they sit 3.9 mV
+   apart at most. A 1 pF capacitor from the bias block's PB to VDD changed neither, because
+   PB already follows VDD through its diode. The remaining fix is a VOCM that holds through
+   the CMFB's refresh kicks and an output common mode that keeps its level across a supply
+   step between refreshes.
+
 Plate A lags a supply kick on the write bus
    A supply edge on the sampling instant moves the write bus common mode by about 6 mV, mostly
    through the buffer's current sources. Plate A follows the bus through MW, whose on
@@ -332,5 +343,6 @@ Read common mode under mismatch
 Slow common-mode start at ss_cold
    In the whole run the startup bench at ss_cold found the output common mode near 0.15 V
    for 0.3 us after the supply ramp, then 0.82 V, and still moving at the end of a 0.6 us
-   record. The record is 1.5 us after the ramp again, and the CMFB's start from a low output
-   is listed for the next pass.
+   record. With the record at 1.5 us it read 0.71 us. Since the CMFB drives all of the
+   folding current, the bench reads 0.21 us at ss_cold and at sf_cold, and the record ends
+   0.5 us after the ramp.

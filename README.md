@@ -63,10 +63,11 @@ gain and the closed-loop gain, both read from the circuit. ngspice has no period
 analysis, so the figure is an estimate from .noise and kT/C.
 
 Every bench that plays the logic takes its selects, XFER and VALID from flops clocked by the
-drivers' own CLKL, starts with the CMFB's control node off level and refreshes it for 16
-clocks before its first write (the column bench writes 12 unread samples instead). The
-measurement rejects a run in which any read's output common mode lies more than 5 mV from
-VOCM, or in which RD closes other than once before a read's strobe.
+drivers' own CLKL. Each whole-column bench but startup holds the output common mode at VOCM
+in its operating point (benches/start.inc) and refreshes the CMFB for 4 clocks before its
+first write (the column bench writes 12 unread samples instead). The measurement rejects a
+run in which any read's output common mode lies more than 5 mV from VOCM, or in which RD
+closes other than once before a read's strobe.
 
 ## Set-up
 
