@@ -10,15 +10,13 @@ RSUP vsup avdd 0.5
 
 * TIME STEP
 * Every read here is the same zero-input operation, so the spread is insensitive to the
-* time step's charge tolerance and truncation error, and looser ones (chgtol 1e-13, and
-* xtrtol 14 below, the trtol that ngspice takes with XSPICE devices) cut its time by about
-* half. doc/ci_budget.rst compares them with the configuration's own at tt and ss_cold.
+* time step's charge tolerance, and a looser one cuts this bench's time points by a third.
+* doc/ci_budget.rst compares it with the configuration's own at tt and ss_cold.
 .options chgtol=1e-13
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)
-option xtrtol=14
 tran 1n $&t_stop 0 2n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2

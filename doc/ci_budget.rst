@@ -138,42 +138,39 @@ With 4 unread samples each level lands in another cell, and the INL that the pat
 moves with it, so the 12 stay. xtrtol=14 in the column bench moved its INL by 0.18% of the
 limit at tt but cut its run by only 7%, so it was not kept.
 
-Time step of the pedestal bench. The pedestal bench sets ``chgtol=1e-13`` and, in its
-control block, ``xtrtol=14``, which together cut its run by about half. Every read there is
-the same zero-input operation. Against the configuration's own control, on the sources of
-this section:
+Charge tolerance of the pedestal bench. The pedestal bench sets ``chgtol=1e-13``, which cuts
+its time points by about a third. Every read there is the same zero-input operation.
+Against the configuration's own control, on the sources of this section, and with
+``xtrtol=14`` added in its control block:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, sample
      - pedestal.rms_mv, configuration's control
-     - chgtol 1e-13
+     - chgtol 1e-13 (kept)
      - chgtol 1e-13 and xtrtol 14
-     - Largest move, share of 0.5 mV
    * - tt, 1
      - 0.13878
-     - 0.14200
+     - 0.14200 (0.64% of 0.5 mV)
      - 0.13576
-     - 1.25%
    * - tt, 2
      - 0.13701
-     - 0.13705
+     - 0.13705 (0.01%)
      - 0.13732
-     - 0.06%
    * - ss_cold, 1
      - 0.09403
-     - 0.09546
+     - 0.09546 (0.29%)
      - 0.09375
-     - 0.34%
    * - ss_cold, 2
      - 0.09362
-     - 0.09643
+     - 0.09643 (0.56%)
      - 0.09283
-     - 0.72%
 
-The largest move is taken against the configuration's control or against chgtol alone,
-whichever is larger.
+``xtrtol=14`` cut the pedestal runs from 106 to 78 core-minutes in the whole run of commit
+b2d39ae and moved the figure by at most 1.25% of the limit at tt and ss_cold, but in that
+whole run it moved ff_hot sample 2 from 0.1986 to 0.2108 mV, 2.4% of the limit, and past
+the stretch row's 0.2 mV. It was taken out again.
 
 Time-step control
 -----------------

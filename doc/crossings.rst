@@ -49,17 +49,17 @@ every configuration there.
    * - kursa_bias
      - bias
    * - kursa_amp, kursa_cmfb
-     - loop (headroom joins once the project has it)
+     - loop, headroom
    * - kursa_array, whole read path
      - settle
 
 Results
 -------
 
-One ``make crossings`` on the sources of commit fc5c7af, schematics with estimated wire
-loads. The target ended with status 1 because the settling row was missed. Those sources
-had the new drivers but the first cut's amplifier, CMFB and buffer; the crossings have not
-been rerun on the later circuits, so the table below does not describe them.
+One ``make crossings`` on the sources of commit b2d39ae, schematics with estimated wire
+loads. The target ended with status 1, because cascode_headroom was missed at three
+crossings and buffer_source_vdsat, a row that holds at the slow cold corner alone, read
+0.132 V at both fast crossings. The figures are those that the benches printed.
 
 .. list-table::
    :header-rows: 1
@@ -73,95 +73,130 @@ been rerun on the later circuits, so the table below does not describe them.
      - Status
    * - settle.error_pct
      - 0.2 %
-     - 0.022
-     - 12.8
-     - 0.012
-     - 3.35
-     - missed at both fast crossings
+     - 0.031
+     - 0.069
+     - 0.088
+     - 0.070
+     - met
+   * - settle.strobe_error_pct
+     - no row
+     - 0.024
+     - 0.029
+     - 0.027
+     - 0.027
+     -
+   * - headroom.margin_mv
+     - 30 mV min
+     - -14.9
+     - 18.7
+     - -19.5
+     - 31.5
+     - missed at three crossings
    * - loop.dm_phase_margin_deg
      - 60 deg
-     - 88.8
-     - 82.9
-     - 87.9
-     - 81.8
+     - 90.8
+     - 87.7
+     - 88.1
+     - 86.5
      - met
    * - loop.cm_phase_margin_deg
      - 45 deg
-     - 64.4
-     - 68.7
-     - 63.6
-     - 71.6
+     - 59.4
+     - 64.3
+     - 58.2
+     - 67.4
      - met
    * - drivers.bp_to_wr_ns
      - 0.7 ns
      - 1.69
      - 1.15
-     - 1.56
+     - 1.57
      - 0.94
      - met
    * - drivers.bp_to_next_ns
      - 0.5 ns
-     - 5.76
-     - 4.53
+     - 5.75
+     - 4.54
      - 5.27
-     - 3.72
+     - 3.73
      - met
    * - drivers.wr_to_next_ns
      - 0.5 ns
      - 4.06
      - 3.39
      - 3.71
-     - 2.78
+     - 2.79
      - met
    * - drivers.smp_to_rd_ns
      - 0.5 ns
-     - 1.48
-     - 1.21
-     - 1.45
-     - 1.03
+     - 1.50
+     - 1.24
+     - 1.38
+     - 1.06
      - met
    * - drivers.smp_to_rst_ns
      - 0.5 ns
-     - 1.68
-     - 1.33
-     - 1.65
-     - 1.11
+     - 1.71
+     - 1.37
+     - 1.59
+     - 1.15
      - met
    * - drivers.rst_to_rd_ns
      - 0.5 ns
-     - 1.87
-     - 1.41
-     - 1.66
-     - 1.46
+     - 1.88
+     - 1.43
+     - 1.67
+     - 1.47
      - met
    * - drivers.edge_max_ns
      - 0.3 ns max
-     - 0.237
-     - 0.196
-     - 0.226
-     - 0.153
+     - 0.253
+     - 0.230
+     - 0.244
+     - 0.182
      - met
    * - drivers.rd_to_smp_ns
      - 20 ns
-     - 21.43
-     - 22.30
-     - 21.73
-     - 22.41
+     - 21.41
+     - 22.26
+     - 21.72
+     - 22.39
      - met
    * - buffer.write_error_mv
-     - no row
-     - 0.056
-     - 0.011
-     - 0.057
-     - 0.008
-     -
-   * - buffer.source_vds_min_v against source_vdsat_v
-     - no row
-     - 0.172 / 0.098
-     - 0.361 / 0.137
-     - 0.172 / 0.098
-     - 0.598 / 0.137
-     - current sources saturated
+     - 0.1 mV max
+     - 0.027
+     - 0.022
+     - 0.022
+     - 0.013
+     - met
+   * - buffer.source_vdsat_v
+     - 0.1 V max at ss_cold
+     - 0.095
+     - 0.132
+     - 0.095
+     - 0.132
+     - met at the slow crossings; the row holds at the slow cold corner only
+   * - buffer.source_margin_v
+     - 0.03 V
+     - 0.080
+     - 0.176
+     - 0.082
+     - 0.413
+     - met
+   * - buffer.gain
+     - 0.98
+     - 0.9857
+     - 0.9883
+     - 0.9854
+     - 0.9901
+     - met
+   * - buffer.bus_ripple_mv
+     - 20 mV max
+     - 6.40
+     - 6.45
+     - 6.71
+     - 6.53
+     - met
    * - bias.vra_v
      - no row
      - 0.434
@@ -169,41 +204,38 @@ been rerun on the later circuits, so the table below does not describe them.
      - 0.401
      - 0.507
      -
-   * - bias.vra_kick_mv
+   * - bias.vocm_v
+     - no row
+     - 0.577
+     - 0.519
+     - 0.572
+     - 0.558
+     -
+   * - bias.vra_kick_up_mv
      - no row
      - 13.3
      - 13.3
      - 14.7
      - 12.1
      -
-   * - bias.vra_recover_mv
-     - no row
-     - 0.28
-     - 0.27
-     - 0.35
-     - 1.22
-     -
-   * - bias.ready_us
-     - no row
-     - 0.087
-     - 0.110
-     - 0.081
-     - 0.133
-     -
 
 Open cases
 ----------
 
-Settling at the fast crossings
-   The full-scale transfer overshoots and is still 3 to 13% off its final value 20 ns after
-   RD closes. RD now closes 1.4 to 1.5 ns after RST opens at these crossings, and the
-   settling depends strongly on that time, because the amplifier and its switched-capacitor
-   CMFB are still recovering from the RST edge. With the earlier drivers, which closed RD
-   about 2.1 ns after RST in this bench, x_ff_hot_wcs read 0.16%. That timing let the
-   next stage sample only 17 to 19.7 ns after RD closed, so it is not the fix. The amplifier
-   needs a faster recovery from the reset edge. The same effect shows at the locked fast
-   corners, so the case stays with the pending settling row.
+Cascode headroom
+   The output range misses 30 mV of margin at x_ss_cold_tm (-14.9 mV), x_ss_cold_bcs
+   (-19.5 mV) and x_ff_hot_lv (18.7 mV), as at the locked slow and low-supply corners
+   (-11.0 mV at ss_cold). The case stays with the pending cascode_headroom row, whose fix is a
+   regulated folding node (doc/design_notes.rst).
 
-Headroom
-   No headroom bench exists yet, so the amplifier's output range was not run at the
-   crossings.
+Buffer source Vdsat at the fast crossings
+   The buffer's current sources read 0.132 V of Vdsat at both fast crossings, against a
+   0.1 V limit that the row sets at the slow cold corner only, where the headroom is least.
+   At the fast crossings the same sources keep 0.18 and 0.41 V over Vdsat (row
+   buffer_source_margin), so they stay saturated.
+
+Settling at the fast crossings
+   With the drivers of commit fc5c7af and the first cut's amplifier, the full-scale transfer
+   read 12.8% at x_ff_hot_lv and 3.35% at x_ff_hot_wcs 20 ns after RD closed, while the
+   amplifier and its CMFB were still recovering from the RST edge. With RD closing a poly RC
+   delay after RST opens and the amplifier of this commit, both read 0.07%.

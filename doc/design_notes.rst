@@ -301,7 +301,9 @@ Plate A lags a supply kick on the write bus
    through the buffer's current sources. Plate A follows the bus through MW, whose on
    resistance at ss_cold is about twice as high on the low side as on the high side, so when
    BP opens the two plates lag the bus by 2.9 and 1.5 mV and the sample is off by up to
-   0.8 mV (ss_cold) and 0.9 mV (fs_hot).
+   0.8 mV (ss_cold) and 0.9 mV (fs_hot). Once every sample gave a figure, the whole run of
+   commit cd58463 read 0.93 to 1.01 mV at fs_hot in this pass, over the 1 mV limit in
+   sample 2 (open, with the ripple row).
 
 Noise bench on a 300 fF summing bus
    The noise and loop benches loaded each summing node with 300 fF, the plan's round figure,
