@@ -9,14 +9,123 @@ mismatch samples at each corner, and their entry is the sum of the three.
 A bench's cost is its transistor count times its Newton iterations. One PSP evaluation
 through OSDI costs about 12 us here and the column holds about 900 transistors, so every
 iteration costs about 11 ms whether the devices move or not. A clock period with its edges
-takes about 110 time points and four iterations a point, so a microsecond of 40 MHz
-operation costs four to six minutes of one core. The figures below come from the run named
+takes about 73 time points in the pedestal bench and 128 in the column bench, at about 4.5
+iterations a point, so a microsecond of 40 MHz operation costs three to six minutes of one
+core. The figures below come from the run named
 in the README's results.
 
 Minutes per bench and corner
 ----------------------------
 
-MINUTES_TABLE
+Wall minutes of each run in the whole run of commit 44cd815 from a fresh clone with an empty
+HOME, eight runs at a time, so close to CPU minutes. Pedestal and ripple have three mismatch
+samples at each corner, and their entry is the sum of the three. The whole ``.ci/run`` took
+36.3 minutes (2178 s), of which the spec check took 2116 s; the buffer bench, run for its
+rows, took under 0.3 minutes in all, and the planted fault's drivers runs 26 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Total
+   * - pedestal
+     - 19.1
+     - 24.2
+     - 19.6
+     - 18.3
+     - 17.7
+     - 98.9
+   * - ripple
+     - 8.7
+     - 9.3
+     - 8.7
+     - 9.7
+     - 10.3
+     - 46.7
+   * - column
+     - 10.8
+     - 11.2
+     - 11.0
+     - 11.3
+     - 11.1
+     - 55.4
+   * - droop
+     - 6.4
+     - 6.5
+     - 6.2
+     - 6.5
+     - 6.5
+     - 32.1
+   * - startup
+     - 5.5
+     - 4.4
+     - 4.8
+     - 4.7
+     - 4.5
+     - 23.9
+   * - settle
+     - 2.6
+     - 2.5
+     - 2.5
+     - 2.5
+     - 2.6
+     - 12.7
+   * - loop
+     - 0.5
+     - 0.5
+     - 0.6
+     - 0.4
+     - 0.6
+     - 2.6
+   * - drivers
+     - 0.4
+     - 0.4
+     - 0.4
+     - 0.4
+     - 0.4
+     - 2.0
+   * - noise
+     - 0.3
+     - 0.2
+     - 0.3
+     - 0.1
+     - 0.3
+     - 1.2
+   * - headroom
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 1.0
+
+The runs add up to 276 core-minutes, so eight cores need at least 34.6 minutes. The
+30-minute aim leaves about 220 for the benches, and the run misses it; that item stays on
+signoff/pending. The whole runs so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Whole .ci/run
+     - What changed
+   * - 3f8a5fc
+     - 58.7 min
+     - xtrtol=7, ripple in one transient, pedestal chgtol, 16 refresh clocks from the rail
+   * - cd58463
+     - 38.6 min
+     - settled start, 4 refresh clocks, 2 ns step limit, 0.8 us start-up record
+   * - b2d39ae
+     - 33.3 min
+     - pedestal at xtrtol 14 (taken out again, see below), 0.5 us start-up record
+   * - 44cd815
+     - 36.3 min
+     - pedestal back on the configuration's xtrtol
 
 Changes that cut the run, compared at tt and ss_cold
 ----------------------------------------------------
@@ -26,10 +135,10 @@ kept only if no binding figure moved by more than 2% of its limit. Pedestal and 
 their first two mismatch samples. "Before" is the benches of commit e312cc2, "after" those
 of the commit that adds this section.
 
-Settled start, four refresh clocks and a 2 ns step limit. Each bench that plays the logic
-now starts with the output common mode held at VOCM in the operating point
-(benches/start.inc) and refreshes the CMFB for 4 clocks before its first write instead of
-16 from the rail, which cuts 300 ns from each run. Pedestal, ripple, droop and column also
+Settled start, four refresh clocks and a 2 ns step limit. Each whole-column bench but
+startup now starts with the output common mode held at VOCM in the operating point
+(benches/start.inc) and the played benches refresh the CMFB for 4 clocks before their first
+write instead of 16 from the rail, which cuts 300 ns from each run. Pedestal, ripple, droop and column also
 limit the time step to 2 ns instead of 1 ns (0.5 ns in the column bench):
 
 .. list-table::

@@ -10,8 +10,8 @@ says more, from the first cut's whole run.
 
 The first whole-column cut was then read and run by a reviewer who had no part in its
 design, and who worked the cases C1 to C8 through the netlists with short single-bench runs.
-Their results, in the second table, come from the whole ``signoff run`` recorded in
-doc/ci_budget.rst, on the schematic with estimated wire loads, at the worst corner.
+Their results, in the second table, come from the whole run named in the README (commit
+44cd815), on the schematic with estimated wire loads, at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ Review of the first cut
        that tracks an NMOS Vgs and a share of VDD. Not closed: a regulated folding node
        remains.
      - headroom at every corner (row cascode_headroom, at least 30 mV).
-     - margin_mv -10.9 (ss_cold), 7.2 (sf_cold), 16.5 (fs_hot), 44.5 (tt); open, on signoff/pending (sim, bee9e2c)
+     - margin_mv -11.0 (ss_cold), 7.1 (sf_cold), 16.2 (fs_hot), 45.5 (tt); open, on signoff/pending (whole run)
    * - C2
      - The read is taken before 20 ns: RD closed on the delay line's last tap, 17.0 ns
        before the end of SMP at ss_cold, and the settle row measured at a fixed 20 ns.
@@ -161,17 +161,19 @@ Review of the first cut
        reports the error at the strobe.
      - drivers at every corner (row read_window, at least 20 ns); settle prints
        strobe_error_pct and rd_to_smp_ns.
-     - rd_to_smp_ns 21.2 (ss_cold), 22.3 (tt); settle strobe_error_pct 0.18% (ss_cold) (drivers sim fc5c7af, settle sim eabfb5a)
+     - rd_to_smp_ns 21.2 (ss_cold), 22.3 (tt); settle strobe_error_pct 0.19% (ss_cold) (whole run)
    * - C3
      - Bench start state: the benches started the CMFB at the tt replica level, so at
        ss_cold the first reads came inside the CMFB's cold start.
      - serious
-     - Each played bench refreshes the CMFB for 16 clocks before its first write, and the
-       column writes 12 unread samples first. The measurement rejects any read more than
-       5 mV off VOCM, which also led to the CMFB and replica fixes.
+     - Each whole-column bench holds the output common mode at VOCM in its operating point
+       and refreshes the CMFB for 4 clocks before its first write; the column writes 12
+       unread samples first. The measurement rejects any read more than 5 mV off VOCM, which
+       also led to the CMFB and replica fixes: the CMFB now drives all of the folding
+       current, and the replica is four times larger.
      - Every whole-column bench at every corner; tests/test_measure.py holds the
        rejection's tests.
-     - column at tt: every read within 5 mV of VOCM, 0 wrong reads (sim, bee9e2c); pedestal and ripple: samples 1 and 2 rejected at every corner, 7 to 10 mV, open (whole run)
+     - every pedestal run at every corner within 5 mV of VOCM; ripple at ss_cold and sf_cold rejected, 5.6 to 10.4 mV under the ripple, open (whole run)
    * - C4
      - Bench selects 2.5 ns after CLK, at the edge of the slow corners' read blanking; RD
        closed twice in settle at ss_cold.
@@ -188,24 +190,25 @@ Review of the first cut
        closed-loop gain, the amplifier integrated from 10 kHz; the follower made 1 um long
        with degenerated sources (gain 0.99); the benches' summing bus made the array's own.
      - noise at every corner.
-     - input_uv 386.8 (ff_hot), 342.1 (tt) (whole run); follower gain 0.987 to 0.990
+     - input_uv 388.1 (ff_hot), 343.0 (tt) (whole run); follower gain 0.987 to 0.990
    * - C6
      - CI time: 62 minutes on 8 cores.
      - serious
      - xtrtol=7, the ripple bench in one transient on its two full-scale cells, a looser
-       time step in the pedestal bench, a shorter startup record, each shown within 2% of
-       the limits at tt and ss_cold.
+       charge tolerance in the pedestal bench, a settled start with 4 refresh clocks, a
+       2 ns step limit, a 0.5 us start-up record, each shown within 2% of the limits at tt
+       and ss_cold.
      - doc/ci_budget.rst from the whole run.
-     - whole run over 30 minutes (about an hour); open, on signoff/pending
+     - whole run 36.3 minutes; open, on signoff/pending
    * - C7
      - Droop bench without reads during the hold.
      - minor
      - The droop pattern reads another cell every other clock of the hold.
      - droop at every corner.
-     - droop_mv 0.63 (ss_cold, 85 C) (whole run)
+     - droop_mv 0.64 (ss_cold, 85 C) (whole run)
    * - C8
      - Ideal levels in loop and noise (VSR 0.05 V, VOCM 0.55 V).
      - minor
      - Both benches take every level from kursa_bias fed with 10 uA.
      - loop and noise at every corner.
-     - dm_phase_margin_deg 85.1 (ff_hot), cm 65.5 (sf_cold) (whole run)
+     - dm_phase_margin_deg 85.2 (ff_hot), cm 59.3 (sf_cold) (whole run)

@@ -28,33 +28,32 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 
 Every figure below comes from the schematics with estimated wire loads and junction areas.
 Nothing here comes from an extracted layout or from the model, neither of which is built yet.
-The last column names the run: "whole run" is one `signoff run signoff/kursa.toml` from a
-fresh clone of commit 5b9f0e6, and the others are `signoff sim` runs of one bench on the
-commit named. The whole run had not finished every bench when these lines were written, so start-up and
-the project's own rows come from the single-bench runs.
+"Whole run" is one `.ci/run` (`signoff run signoff/kursa.toml`) from a fresh clone of commit
+44cd815, with an empty HOME.
 
 | Row | Limit | tt | Worst corner | Status | Run |
 |---|---|---|---|---|---|
-| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.107 mV (sample 3) | 0.147 mV (ff_hot, sample 3) | open: samples 1 and 2 give no figure (read common mode 7 to 10 mV off VOCM) | whole run |
-| Pedestal rms, stretch | 0.2 mV | 0.107 mV | 0.147 mV (ff_hot) | as above | whole run |
-| Ripple error, 3 samples | 1 mV | 0.89 mV (sample 3) | 0.94 mV (fs_hot, sample 3) | open: samples 1 and 2 and ss_cold, sf_cold give no figure | whole run |
-| Write-read INL | 3 mV | 0.21 mV | 1.31 mV (ss_cold) | met | whole run |
-| Read settling at 20 ns | 0.2% | 0.024% | 0.29% (ss_cold) | open; at most 0.085% at the other corners | whole run |
-| Read settling at the strobe, 21.5 to 23.1 ns after RD | | 0.005% | 0.18% (ss_cold) | printed | whole run |
-| Droop over 1 us at 85 C | 1 mV | 0.22 mV | 0.63 mV (ss_cold) | met | whole run |
-| Input-referred noise, .noise and kT/C estimate | 400 uV | 342 uV | 387 uV (ff_hot) | met | whole run |
-| Power at tt | 1.8 mW | 1.30 mW | | met | whole run |
+| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.142 mV (sample 1) | 0.199 mV (ff_hot, sample 2) | met | whole run |
+| Pedestal rms, stretch | 0.2 mV | 0.142 mV | 0.199 mV (ff_hot, sample 2) | met, with 0.7% to spare | whole run |
+| Ripple error, 3 samples | 1 mV | 0.87 mV (sample 3) | 1.01 mV (fs_hot, sample 2) | open: over the limit at fs_hot; ss_cold and sf_cold give no figure (read common mode 5.6 to 10.4 mV off VOCM under ripple) | whole run |
+| Write-read INL | 3 mV | 0.22 mV | 1.18 mV (ss_cold) | met | whole run |
+| Read settling at 20 ns | 0.2% | 0.024% | 0.30% (ss_cold) | open; at most 0.083% at the other corners | whole run |
+| Read settling at the strobe, 21.2 to 22.8 ns after RD | | 0.005% | 0.19% (ss_cold) | printed | whole run |
+| Droop over 1 us at 85 C | 1 mV | 0.22 mV | 0.64 mV (ss_cold) | met | whole run |
+| Input-referred noise, .noise and kT/C estimate | 400 uV | 343 uV | 388 uV (ff_hot) | met | whole run |
+| Power at tt | 1.8 mW | 1.37 mW | | met | whole run |
 | Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | met | whole run |
-| Differential loop phase margin | 60 deg | 86.7 deg | 85.1 deg (ff_hot) | met | whole run |
-| Common-mode loop phase margin | 45 deg | 69.6 deg | 65.5 deg (sf_cold) | met | whole run |
-| Start-up after a 1 us supply ramp | 2 us | 0.055 us | 0.71 us (ss_cold, 1.5 us record) | met | sim, 8ad0306 (tt) and final commit (ss_cold) |
-| Cascode headroom at full-scale output | 30 mV | 44.5 mV | -10.9 mV (ss_cold) | open | sim, bee9e2c |
-| RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | met | drivers sim, fc5c7af |
-| Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | met | buffer sim, 3913443 |
+| Differential loop phase margin | 60 deg | 86.9 deg | 85.2 deg (ff_hot) | met | whole run |
+| Common-mode loop phase margin | 45 deg | 62.9 deg | 59.3 deg (sf_cold) | met | whole run |
+| Start-up after a 1 us supply ramp | 2 us | 0.055 us | 0.21 us (ss_cold, sf_cold) | met | whole run |
+| Cascode headroom at full-scale output | 30 mV | 45.5 mV | -11.0 mV (ss_cold) | open | whole run |
+| RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | met | whole run |
+| Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | met | whole run |
 | Model, logic bench, flow | | | | not built | |
 
-The figures at the corners that the single-bench runs did not cover are in the whole run's
-table (build/signoff/kursa/spec/table.md of a CI run).
+The whole run's table (build/signoff/kursa/spec/table.md of a CI run) gives every row at
+every corner. doc/crossings.rst gives the blocks' shortest benches at the crossings of
+process, supply, temperature and passives.
 
 The noise estimate integrates the amplifier and read switches from 10 kHz to 10 GHz at the
 output and the follower from 10 kHz to its write-path noise bandwidth, 1/(4RC), and adds the
