@@ -52,10 +52,10 @@ def shaper_sources(value, first_sample_edge, last):
 # Sample k is stamped at the logic's clock edge k (the first with rst_n high is 0) and taken
 # at CLK edge k + 1. The column starts with the output common mode held at VOCM in the
 # operating point (benches/start.inc), and the first PREROLL samples are written but never
-# read, while XFER refreshes the CMFB. 1-cell triggers then take every second sample for 32 clocks, and 3-cell
-# triggers take three samples every six clocks. With latency 2 and a short queue no cell is
-# ever skipped, so sample k sits in cell k mod 32, and the second pass writes into cells last
-# read (even) or last written by an unread sample (odd).
+# read, while XFER refreshes the CMFB. 1-cell triggers then take every second sample for 32
+# clocks, and 3-cell triggers take three samples every six clocks. With latency 2 and a short
+# queue no cell is ever skipped, so sample k sits in cell k mod 32, and the second pass writes
+# into cells last read (even) or last written by an unread sample (odd).
 LATENCY = 2
 PREROLL = 12
 ONE_CELL = [PREROLL + 2 * j for j in range(16)]
