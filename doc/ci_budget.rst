@@ -133,13 +133,14 @@ Changes that cut the run, compared at tt and ss_cold
 Each change below was run at tt and ss_cold on the same sources with and without it, and
 kept only if no binding figure moved by more than 2% of its limit. Pedestal and ripple ran
 their first two mismatch samples. "Before" is the benches of commit e312cc2, "after" those
-of the commit that adds this section.
+of commit cd58463 (with the column's 12 unread samples and the settle bench's step limit
+kept, as below).
 
 Settled start, four refresh clocks and a 2 ns step limit. Each whole-column bench but
 startup now starts with the output common mode held at VOCM in the operating point
 (benches/start.inc) and the played benches refresh the CMFB for 4 clocks before their first
-write instead of 16 from the rail, which cuts 300 ns from each run. Pedestal, ripple, droop and column also
-limit the time step to 2 ns instead of 1 ns (0.5 ns in the column bench):
+write instead of 16 from the rail, which cuts 300 ns from each run. Pedestal, ripple, droop
+and column also limit the time step to 2 ns instead of 1 ns (0.5 ns in the column bench):
 
 .. list-table::
    :header-rows: 1
@@ -276,9 +277,9 @@ Against the configuration's own control, on the sources of this section, and wit
      - 0.09643 (0.56%)
      - 0.09283
 
-``xtrtol=14`` cut the pedestal runs from 106 to 78 core-minutes in the whole run of commit
-b2d39ae and moved the figure by at most 1.25% of the limit at tt and ss_cold, but in that
-whole run it moved ff_hot sample 2 from 0.1986 to 0.2108 mV, 2.4% of the limit, and past
+``xtrtol=14`` cut the pedestal runs from 106 core-minutes (whole run of cd58463) to 78
+(whole run of b2d39ae) and moved the figure by at most 1.25% of the limit at tt and
+ss_cold, but in that whole run it moved ff_hot sample 2 from 0.1986 to 0.2108 mV, 2.4% of the limit, and past
 the stretch row's 0.2 mV. It was taken out again.
 
 Time-step control

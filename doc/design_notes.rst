@@ -290,8 +290,8 @@ Ripple read error from the output common mode at ss_cold
    With the amplifier whose CMFB drives all of the folding current, the two ss_cold samples
    err by at most 0.85 mV, but the measurement rejects them: in the passes whose ripple edge
    falls between the refresh and the strobe, the read common mode rises by about 4 mV and
-   VOCM falls by about 4 mV (5.7 to 10.4 mV apart, against 5 mV). At tt they sit 3.9 mV
-   apart at most. A 1 pF capacitor from the bias block's PB to VDD changed neither, because
+   VOCM falls by about 4 mV (5.6 to 10.4 mV apart at ss_cold and sf_cold in the whole run,
+   against 5 mV). At tt they sit 3.9 mV apart at most. A 1 pF capacitor from the bias block's PB to VDD changed neither, because
    PB already follows VDD through its diode. The remaining fix is a VOCM that holds through
    the CMFB's refresh kicks and an output common mode that keeps its level across a supply
    step between refreshes.
@@ -335,9 +335,10 @@ Read common mode under mismatch
    sample 1, a run with the kit's mismatch switched off (mm_ok=0) in the OTA and its replica
    alone read +0.3 mV; with it off in the CMFB, the bias or the feedback network alone, the
    reads stayed at +8 to +9 mV. Switching a block off also redraws the blocks after it in the
-   netlist, so the runs for the buffer, array and drivers told nothing. The CMFB now drives all of the folding current (XNC m=26), and the replica is
-   four thirteenths of a half amplifier (56 uA more, 0.07 mW). Its folding source is 2.7%
-   narrower than four thirteenths, which centres the read common mode. The first three reads
+   netlist, so the runs for the buffer, array and drivers told nothing. The CMFB now drives
+   all of the folding current (XNC m=26), and the replica is four thirteenths of a half
+   amplifier (56 uA more, 0.07 mW). Its folding source is 2.7% narrower than four
+   thirteenths, which centres the read common mode. The first three reads
    of the pedestal bench, three samples at each corner, now sit between -2.2 and +2.7 mV of
    VOCM (2.7 mV at ss_cold, sample 1). The loop bench gives a common-mode phase margin of
    59.3 degrees at sf_cold, against 65.5 before.
