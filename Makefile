@@ -25,7 +25,9 @@ column: all
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
 
 # TESTS
-test: deps all test-own signoff
+# The project's own tests run beside the sign-off, which keeps the other cores busy.
+test: deps all
+	$(MAKE) --no-print-directory -j2 test-own signoff
 
 test-own:
 	$(PYTHON) -m pytest -q tests

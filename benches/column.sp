@@ -13,6 +13,12 @@ VCK clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 
 .csparam supply={vdd}
 
+* SOLVER
+* KLU orders the matrix once for good; the operating point goes straight to gmin stepping,
+* where the plain Newton start always failed. Every read is held to 15 mV, and the INL moved
+* by 0.1% of its limit with a relative tolerance five times the default (doc/ci_budget.rst).
+.options klu noopiter reltol=5e-3
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany) v(ra0) v(ra1) v(ra2) v(ra3) v(ra4) v(error) i(vsup)

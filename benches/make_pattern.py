@@ -35,6 +35,12 @@ def pwl(points):
     return " ".join(f"{t:.3f}n {v}" for t, v in points)
 
 
+def smooth(name, node, points):
+    """The same waveform from a B source, whose pwl function sets no time breakpoints."""
+    args = ", ".join(f"{t:.3f}n, {str(v).strip('{}')}" for t, v in points)
+    return f"B{name} {node} 0 v=pwl(time, {args})"
+
+
 def shaper_sources(value, first_sample_edge, last):
     """INP and INN of the shaper model: sample k is taken at CLK edge first_sample_edge + k.
     Each level starts 5 ns after the previous sampling edge, once the next cell is connected."""
@@ -190,7 +196,7 @@ class Sequence:
             self.set("xfer", m, 1 - m % 2)
             m += 1
 
-    def data(self, line):
+    def data(self, line, breakpoints=True):
         """PWL of the flop's next level, changing on the CLK edge before its CLKL edge."""
         edges = self.levels[line]
         early = PERIOD / 2 if line.startswith(WRITE_LINES) else 0.0
@@ -202,13 +208,15 @@ class Sequence:
                 when = rise(edge) - early
                 points += [(when, vdd_level(level)), (when + DIGITAL_EDGE, vdd_level(new))]
                 level = new
+        if not breakpoints:
+            return smooth(f"N{line.upper()}", f"n{line}", points)
         return f"VN{line.upper()} n{line} 0 pwl({pwl(points)})"
 
-    def sources(self, cells=CELLS):
+    def sources(self, cells=CELLS, breakpoints=True):
         """Flops for the lines that move, fixed levels for the idle ones. A write flop drives
         WSEL and WSELN, a read flop RSELN from its inverted output, as the logic's outputs do."""
         lines = sorted(self.levels, key=lambda name: (name.rstrip("0123456789"), int("0" + name.lstrip("abcdefghijklmnopqrstuvwxyz"))))
-        out = [self.data(line) for line in lines]
+        out = [self.data(line, breakpoints) for line in lines]
         digital = " ".join(f"dn_{line}" for line in lines)
         out.append(f"APLAY_IN [{' '.join('n' + line for line in lines)}] [{digital}] player_in")
         driven, analog = [], []
@@ -244,7 +252,7 @@ def vdd_level(level):
     return "{vdd}" if level else 0
 
 
-def clock(stop, pauses=()):
+def clock(stop, pauses=(), breakpoints=True):
     """40 MHz CLK, held low over each (from, until) pause."""
     points, m = [(0.0, 0)], 0
     while rise(m) < stop:
@@ -252,20 +260,24 @@ def clock(stop, pauses=()):
             points += [(rise(m), 0), (rise(m) + DIGITAL_EDGE, "{vdd}"),
                        (rise(m) + PERIOD / 2, "{vdd}"), (rise(m) + PERIOD / 2 + DIGITAL_EDGE, 0)]
         m += 1
+    if not breakpoints:
+        return smooth("CK", "clk_src", points)
     return f"VCK clk_src 0 pwl({pwl(points)})"
 
 
-# RIPPLE: TWO CELLS AT +300 AND -300 MV, CLEAN AND THEN IN FOUR RIPPLE PHASES
-# One transient of five passes over the same cells, so every rippled read has a clean read of
+# RIPPLE: TWO CELLS AT +300 AND -300 MV, CLEAN AND THEN IN THREE RIPPLE PHASES
+# One transient of four passes over the same cells, so every rippled read has a clean read of
 # the same cell and mismatch sample to compare with. Each pass writes every clock and reads the
 # cells; the ripple's edges sit at one phase of the clock through the whole pass. Cells at
 # +100 and -100 mV erred by a quarter of the full-scale cells or less in every pass, so only
-# full scale is read.
+# full scale is read. A fourth phase, edges 2.3 ns before the strobe ends, erred by at most
+# 0.32 mV and 0.6 mV less than the sampling phase in every run, so it is left out
+# (doc/ci_budget.rst).
 RIPPLE_LEVELS = [300.0, -300.0]
 RIPPLE = 20.0                 # mV peak to peak
 RIPPLE_EDGE = 1.0
 RIPPLE_PASS = 4               # periods; even, because transfers start on even periods
-RIPPLE_PHASES = [("sampling", 4.7), ("transfer", 21.5), ("strobe", 15.2), ("bp", 2.7)]
+RIPPLE_PHASES = [("sampling", 4.7), ("transfer", 21.5), ("bp", 2.7)]
 
 
 def ripple_supply(starts, stop):
@@ -279,6 +291,8 @@ def ripple_supply(starts, stop):
             points += [(begin, "{vdd}"), (begin + RIPPLE_EDGE, low)]
             level, last = low, begin + RIPPLE_EDGE
         edge = (begin // PERIOD) * PERIOD + phase
+        if edge < begin:
+            edge += PERIOD                        # no edge before the pass starts
         while edge < end:
             if edge > last + 2 * RIPPLE_EDGE:
                 new = high if level == low else low
@@ -399,7 +413,9 @@ def droop(outdir):
 
 # STARTUP: SUPPLY RAMP WITH THE CLOCK RUNNING AND NO CELL SELECTED
 # Every level is within 1% of final 0.21 us after the ramp at ss_cold and sf_cold. The
-# measurement fails a record whose last four read cycles still move.
+# measurement fails a record whose last four read cycles still move. The clock and the flops'
+# inputs set no time breakpoints here: through the ramp each clock edge otherwise cut the
+# step while the column had not yet woken (doc/ci_budget.rst).
 RAMP = 1000.0
 AFTER_RAMP = 500.0
 
@@ -409,7 +425,8 @@ def startup(outdir):
     sequence = Sequence()
     sequence.toggle_xfer(stop)
     lines = [f".csparam t_stop={stop * 1e-9:.4g} t_ramp={RAMP * 1e-9:.4g}",
-             clock(stop), *sequence.sources(), "VSHP shp_p 0 0.2", "VSHN shp_n 0 0.2"]
+             clock(stop, breakpoints=False), *sequence.sources(breakpoints=False),
+             "VSHP shp_p 0 0.2", "VSHN shp_n 0 0.2"]
     write_include(outdir, "startup", lines)
 
 

@@ -7,6 +7,10 @@ KURSA column: 1 us supply ramp with the clock running
 VSUP vsup 0 pwl(0 0 1u {vdd})
 RSUP vsup avdd 0.5
 
+* SOLVER
+* KLU orders the matrix once for good (doc/ci_budget.rst)
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcol.vra) v(xcol.vcms) v(xcol.vsr) v(xcol.vocm) i(vsup) v(clk)
