@@ -41,7 +41,7 @@ def smooth(name, node, points):
     return f"B{name} {node} 0 v=pwl(time, {args})"
 
 
-def shaper_sources(value, first_sample_edge, last):
+def shaper_sources(value, first_sample_edge, last, breakpoints=True):
     """INP and INN of the shaper model: sample k is taken at CLK edge first_sample_edge + k.
     Each level starts 5 ns after the previous sampling edge, once the next cell is connected."""
     inp = [(0.0, round(0.2 + value[0] / 2000, 6))]
@@ -51,6 +51,8 @@ def shaper_sources(value, first_sample_edge, last):
         for points, sign in ((inp, 1), (inn, -1)):
             points.append((start, round(0.2 + sign * value[k - 1] / 2000, 6)))
             points.append((start + EDGE, round(0.2 + sign * value[k] / 2000, 6)))
+    if not breakpoints:
+        return [smooth("SHP", "shp_p", inp), smooth("SHN", "shp_n", inn)]
     return [f"VSHP shp_p 0 pwl({pwl(inp)})", f"VSHN shp_n 0 pwl({pwl(inn)})"]
 
 
@@ -265,19 +267,19 @@ def clock(stop, pauses=(), breakpoints=True):
     return f"VCK clk_src 0 pwl({pwl(points)})"
 
 
-# RIPPLE: TWO CELLS AT +300 AND -300 MV, CLEAN AND THEN IN THREE RIPPLE PHASES
-# One transient of four passes over the same cells, so every rippled read has a clean read of
+# RIPPLE: TWO CELLS AT +300 AND -300 MV, CLEAN AND THEN IN FOUR RIPPLE PHASES
+# One transient of five passes over the same cells, so every rippled read has a clean read of
 # the same cell and mismatch sample to compare with. Each pass writes every clock and reads the
-# cells; the ripple's edges sit at one phase of the clock through the whole pass. Cells at
-# +100 and -100 mV erred by a quarter of the full-scale cells or less in every pass, so only
-# full scale is read. A fourth phase, edges 2.3 ns before the strobe ends, erred by at most
-# 0.32 mV and 0.6 mV less than the sampling phase in every run, so it is left out
-# (doc/ci_budget.rst).
+# cells; the ripple's edges sit at one phase of the clock through the whole pass, from the
+# pass's start on. Cells at +100 and -100 mV erred by a quarter of the full-scale cells or less
+# in every pass, so only full scale is read. The shaper's levels set no time breakpoints here;
+# their edges fall 5 ns after a sampling edge, and the figure moved by 0.2% of the limit
+# without them (doc/ci_budget.rst).
 RIPPLE_LEVELS = [300.0, -300.0]
 RIPPLE = 20.0                 # mV peak to peak
 RIPPLE_EDGE = 1.0
 RIPPLE_PASS = 4               # periods; even, because transfers start on even periods
-RIPPLE_PHASES = [("sampling", 4.7), ("transfer", 21.5), ("bp", 2.7)]
+RIPPLE_PHASES = [("sampling", 4.7), ("transfer", 21.5), ("strobe", 15.2), ("bp", 2.7)]
 
 
 def ripple_supply(starts, stop):
@@ -322,7 +324,7 @@ def ripple(outdir):
     starts = [(rise(REFRESH_CLOCKS + RIPPLE_PASS * (run - 1) + last_strobe) + PERIOD / 2 + 1.0, phase)
               for run, (_, phase) in enumerate(RIPPLE_PHASES, start=1)]
     lines = [f".csparam t_stop={stop * 1e-9:.4g}", clock(stop), ripple_supply(starts, stop),
-             *shaper_sources(value, 1, max(value)), *sequence.sources()]
+             *shaper_sources(value, 1, max(value), breakpoints=False), *sequence.sources()]
     write_include(outdir, "ripple", lines)
 
 

@@ -235,7 +235,7 @@ def pedestal(folder, cells_in_array=32):
     return {"rms_mv": rms_spread(values), "mean_mv": mean, "worst_mv": max(values, key=lambda v: abs(v - mean)) - mean}
 
 
-RIPPLE_PHASES = ["sampling", "transfer", "bp"]
+RIPPLE_PHASES = ["sampling", "transfer", "strobe", "bp"]
 
 
 def ripple(folder, cells=2):

@@ -9,9 +9,9 @@ mismatch samples at each corner, and their entry is the sum of the three.
 A bench's cost is its transistor count times its Newton iterations. One PSP evaluation
 through OSDI costs about 12 us here and the column holds about 900 transistors, so every
 iteration costs about 11 ms whether the devices move or not. A clock period with its edges
-takes about 73 time points in the pedestal bench and 128 in the column bench, at about 4.5
-iterations a point, so a microsecond of 40 MHz operation costs three to six minutes of one
-core. The figures below come from the run named
+takes about 73 time points in the pedestal bench and 128 in the column bench at the
+configuration's control, at about 4.5 iterations a point, so a microsecond of 40 MHz
+operation costs three to six minutes of one core. The figures below come from the run named
 in the README's results.
 
 Minutes per bench and corner
@@ -282,6 +282,180 @@ Against the configuration's own control, on the sources of this section, and wit
 ss_cold, but in that whole run it moved ff_hot sample 2 from 0.1986 to 0.2108 mV, 2.4% of the limit, and past
 the stretch row's 0.2 mV. It was taken out again.
 
+Solver, tolerances and the ripple pattern
+-----------------------------------------
+
+Commit e954b85 changes the benches' numerical set-up and the ripple pattern. "Before" is the
+whole run of commit 6474a49; "after" is ``signoff sim`` of each bench of e954b85 at tt and
+ss_cold, pedestal and ripple on their first two mismatch samples, with other runs sharing
+the machine.
+
+- KLU. The pedestal run at ss_cold, sample 2, took 11.0 minutes in the whole run where its
+  neighbours took 6. ngspice's rusage over its first 455 ns showed the same 5606 iterations
+  as sample 1, but the sparse solver had chosen a pivot order with 29476 fill-ins instead of
+  4242, and factoring took 59 s against 4.8 s. ``.options klu`` orders the matrix without
+  regard to the values: 5478 fill-ins in both samples, 2.9 s of factoring, the same
+  iterations and time points, and every figure below within the last printed digit where
+  nothing else changed (droop, settle, ripple).
+- Operating point. The plain Newton start never converged in a whole-column bench (with
+  ``itl1=1000`` as well), and ngspice then fell back on dynamic gmin stepping. ``noopiter``
+  goes straight to gmin stepping: 871 iterations and 9 s instead of 1020 and 21 s at
+  ss_cold, sample 2, with the outputs and VOCM equal to 40 pV. The startup bench starts from
+  a supply at 0 V and keeps the plain start.
+- Relative tolerance. Pedestal and column run with ``reltol=5e-3`` instead of 1e-3. Every
+  pedestal read is the same zero-input operation and every column read is held to 15 mV, and
+  neither figure moved by more than 1.3% of its limit; the pedestal runs take 3.5 minutes
+  instead of 6.
+- Start-up clock. The startup bench's clock and flop inputs come from B sources, whose pwl
+  function sets no time breakpoints. Through the first half of the ramp each clock edge
+  otherwise cut the time step while the column had not yet woken (176 time points per
+  100 ns against 415 once it runs). All five corners ran, and the figure moved by 0.01% of
+  the limit.
+- Ripple pattern. The ripple bench runs three ripple phases instead of four. The fourth,
+  edges 2.3 ns before the strobe ends, erred by at most 0.32 mV in the whole run of 6474a49,
+  and by at least 0.55 mV less than the sampling phase of the same run, which gave the
+  figure in every run that gave one. The pattern also put a pass's first ripple edge up to 16 ns before
+  the pass started when its phase came early in the period, so the bp pass's first edge
+  fell 2.3 ns before the last strobe of the pass before it. Each pass's edges now start
+  with the pass; this changes the transfer and bp phases' own figures (transfer 0.05 to
+  0.31 mV before, 0.01 to 0.21 mV after, at tt and fs_hot) but not the row's.
+- Own tests. ``make test`` runs the project's tests beside ``signoff run`` (40 s of one
+  core) instead of before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner, sample
+     - Before
+     - After
+     - Move, share of the limit
+   * - pedestal.rms_mv
+     - tt, 1 and 2
+     - 0.14200, 0.13705
+     - 0.13568, 0.13465
+     - 1.26%, 0.48% of 0.5 mV
+   * - pedestal.rms_mv
+     - ss_cold, 1 and 2
+     - 0.09546, 0.09643
+     - 0.09554, 0.09485
+     - 0.02%, 0.32% of 0.5 mV
+   * - ripple.error_mv
+     - tt, 1 and 2
+     - 0.84819, 0.83073
+     - 0.84819, 0.83073
+     - none
+   * - ripple.error_mv
+     - fs_hot, 1 and 2
+     - 0.98110, 1.01191
+     - 0.98110, 1.01191
+     - none
+   * - ripple.error_mv
+     - ss_cold, 1 and 2
+     - rejected (read common mode +5.7, +7.3 mV)
+     - rejected (+5.7, +5.1 mV)
+     - none
+   * - droop.droop_mv
+     - tt, ss_cold
+     - 0.22096, 0.64121
+     - 0.22096, 0.64121
+     - none
+   * - settle.error_pct
+     - tt, ss_cold
+     - 0.024037, 0.30392
+     - 0.024037, 0.30392
+     - none
+   * - column.inl_mv
+     - tt, ss_cold
+     - 0.21588, 1.1751
+     - 0.21977, 1.1747
+     - 0.13%, 0.01% of 3 mV
+   * - column.power_mw
+     - tt
+     - 1.3715
+     - 1.3733
+     - 0.10% of 1.8 mW
+   * - column.wrong_reads
+     - tt, ss_cold
+     - 0, 0
+     - 0, 0
+     - none
+   * - startup.ready_us
+     - tt, ss_cold
+     - 0.05510, 0.20510
+     - 0.05487, 0.20494
+     - 0.01%, 0.01% of 2 us
+
+In every pedestal variant tried (B sources, reltol 2e-3, 3e-3 and 5e-3) tt sample 1 read
+0.1357 to 0.1361 mV, against 0.1420 with the configuration's control, while the other
+samples moved by 0.5% of the limit or less.
+
+Tried and not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figure, corner, sample
+     - Without, with
+     - Move, share of the limit
+   * - B sources for every source of every pattern
+     - ripple.error_mv, tt, 1
+     - 0.84819, 1.79953
+     - 95% of 1 mV
+   * - same
+     - column.inl_mv, ss_cold
+     - 1.1751, 2.0623
+     - 30% of 3 mV
+   * - same
+     - settle.error_pct, tt and ss_cold
+     - 0.024037, 0.043475; 0.30392, 0.28482
+     - 9.7%, 9.6% of 0.2%
+   * - same
+     - droop.droop_mv, ss_cold
+     - 0.64121, 0.55390
+     - 8.7% of 1 mV
+   * - same
+     - pedestal.rms_mv, tt, 2
+     - 0.13705, no figure
+     - run stopped: time step too small
+   * - reltol 2e-3 in the ripple bench
+     - ripple.error_mv, tt, 1
+     - 0.84819, 0.81463
+     - 3.4% of 1 mV
+   * - reltol 1.5e-3 in the ripple bench
+     - ripple.error_mv, tt, 2
+     - 0.83073, 0.87507
+     - 4.4% of 1 mV
+   * - reltol 2e-3 in the droop bench
+     - droop.droop_mv, tt
+     - 0.22096, 0.03808
+     - 18% of 1 mV
+   * - reltol 2e-3 in the settle bench
+     - settle.error_pct, ss_cold
+     - 0.30392, 0.29648
+     - 3.7% of 0.2%
+   * - reltol 2e-3 in the startup bench
+     - startup.ready_us, ss_cold
+     - 0.2051, 0.2551
+     - 2.5% of 2 us
+   * - xtrtol=14 with reltol 3e-3 in the column bench
+     - column.inl_mv, ss_cold
+     - 1.1751, 1.2387
+     - 2.1% of 3 mV
+
+Without breakpoints at the clock edges the time step runs across the switching edges on
+trapezoidal integration alone, and the sampled charges follow it; with them each edge
+restarts on a first-order step. The droop bench with ``reltol=5e-4`` read 0.21598 mV at tt,
+0.5% of the limit from the default's 0.22096, so the droop figure is settled at the default
+and the 2e-3 figure is not.
+
+On a 455 ns pedestal record at tt (7317 iterations at the configuration's control) these
+left the iterations within 3%: ``abstol`` 1e-11 and 1e-10, ``vntol=1e-5``, ``itl4`` 20 and
+40 (the rejected time points come from the truncation error, not from Newton failures),
+``bypass=1`` (OSDI devices do not bypass) and a 5 ns step limit. ``xmu=0.3`` raised them to
+8233 and Gear integration to 11799 (with B sources, against 6252).
+
 Time-step control
 -----------------
 
@@ -337,8 +511,8 @@ other runs sharing the machine.
 Patterns
 --------
 
-- The ripple bench runs one transient of five passes (clean, then one for each ripple
-  phase) instead of five transients, and each pass is four clocks. It writes and reads the
+- The ripple bench runs one transient of four passes (clean, then one for each of three
+  ripple phases) instead of a transient for each, and each pass is four clocks. It writes and reads the
   two full-scale cells only. With four cells at +300, -100, +100 and -300 mV, the two
   +/-100 mV cells erred by at most 0.38 mV where the full-scale cells of the same pass erred
   by up to 1.39 mV, in every pass of two samples at tt and at ss_cold.

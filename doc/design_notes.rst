@@ -81,6 +81,21 @@ Column bench over 30 minutes
    at latency 2 and stops 8 periods after the last trigger (1.83 us), the maximum step is
    0.5 ns, and the bench may take 60 minutes.
 
+Sparse pivot order that cost a factor of ten
+   The pedestal run at ss_cold, sample 2, took 11 minutes in the whole run where the other
+   samples took 6, and again in a rerun. It made the same Newton iterations and time points
+   as sample 1, but the sparse solver had ordered its matrix with 29476 fill-ins instead of
+   4242, and factoring took 59 s of its first 455 ns instead of 4.8 s. The whole-column
+   benches now use KLU, which orders the matrix without regard to its values: 5478 fill-ins
+   in both samples, and the same iterations and figures.
+
+Ripple edges before their pass
+   The ripple pattern began each pass's edges at its phase in the period in which the pass
+   began, so a phase early in the period put its first edge up to 16 ns before the pass
+   started. The bp pass thus put an edge 2.3 ns before the last strobe of the pass before
+   it, which read that pass's last cell with two phases. Each pass's edges now start with
+   the pass. The row's figure, from the sampling phase, did not move.
+
 Drivers, bias and buffer
 ------------------------
 
@@ -171,9 +186,10 @@ A searched start fails to converge at the cold corners
 Ripple in five transients
    The ripple bench ran a clean transient and four rippled ones for every mismatch sample,
    each with its own operating point and a rerun of the same writes. The bench now runs one
-   transient of five passes over the same two full-scale cells, with the supply's ripple switched on
-   and moved to the next phase just after the last strobe of each pass, and each pass is
-   four clocks long, just what two reads at 20 MHz need.
+   transient of passes over the same two full-scale cells, with the supply's ripple switched
+   on and moved to the next phase just after the last strobe of each pass, and each pass is
+   four clocks long, just what two reads at 20 MHz need. The phase with edges 2.3 ns before
+   the strobe ends was later left out (doc/ci_budget.rst), so there are four passes.
 
 Outputs outside the cascodes' range at the slow corners
    At full-scale output the low side put the NMOS cascodes in triode at ss_cold. The high side

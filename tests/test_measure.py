@@ -219,19 +219,19 @@ def test_rd_closing_twice_or_never_fails(tmp_path):
 
 def test_ripple_takes_the_worst_phase_in_either_order(tmp_path):
     clean = [300.0, -300.0]
-    shifts = [[0, -0.9], [0.2, 0], [0.4, 0.1]]
+    shifts = [[0.2, 0], [0, -0.9], [0.4, 0], [0, 0.1]]
     for order in (shifts, list(reversed(shifts))):
         levels = list(clean)
         for shift in order:
             levels += [c + s for c, s in zip(clean, shift)]
-        write_table(tmp_path / "ripple.dat", READ_NAMES, strobe_rows(levels, list(range(2)) * 4))
+        write_table(tmp_path / "ripple.dat", READ_NAMES, strobe_rows(levels, list(range(2)) * 5))
         figures = measure.ripple(tmp_path)
         assert figures["error_mv"] == pytest.approx(0.9, abs=1e-6)
-        assert figures[f"{measure.RIPPLE_PHASES[order.index(shifts[0])]}_mv"] == pytest.approx(0.9, abs=1e-6)
+        assert figures[f"{measure.RIPPLE_PHASES[order.index(shifts[1])]}_mv"] == pytest.approx(0.9, abs=1e-6)
 
 
 def test_ripple_missing_pass_fails(tmp_path):
-    write_table(tmp_path / "ripple.dat", READ_NAMES, strobe_rows([1.0] * 6, list(range(2)) * 3))
+    write_table(tmp_path / "ripple.dat", READ_NAMES, strobe_rows([1.0] * 8, list(range(2)) * 4))
     with pytest.raises(measure.BadInput):
         measure.ripple(tmp_path)
 
