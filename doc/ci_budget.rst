@@ -17,11 +17,12 @@ in the README's results.
 Minutes per bench and corner
 ----------------------------
 
-Wall minutes of each run in the whole run of commit 44cd815 from a fresh clone with an empty
+Wall minutes of each run in the whole run of commit a4ebb7d from a fresh clone with an empty
 HOME, eight runs at a time, so close to CPU minutes. Pedestal and ripple have three mismatch
 samples at each corner, and their entry is the sum of the three. The whole ``.ci/run`` took
-36.3 minutes (2178 s), of which the spec check took 2116 s; the buffer bench, run for its
-rows, took under 0.3 minutes in all, and the planted fault's drivers runs 26 s.
+27.9 minutes (1675 s), of which the spec check took 1647 s and the planted fault's drivers
+runs 26 s; the project's own tests ran beside the spec check. The buffer bench, run for its
+rows, took under 0.3 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -34,79 +35,86 @@ rows, took under 0.3 minutes in all, and the planted fault's drivers runs 26 s.
      - fs_hot
      - Total
    * - pedestal
-     - 19.1
-     - 24.2
-     - 19.6
-     - 18.3
-     - 17.7
-     - 98.9
+     - 11.5
+     - 11.7
+     - 10.7
+     - 9.6
+     - 9.1
+     - 52.6
    * - ripple
-     - 8.7
      - 9.3
-     - 8.7
-     - 9.7
+     - 9.8
+     - 9.3
      - 10.3
-     - 46.7
+     - 9.6
+     - 48.2
    * - column
-     - 10.8
-     - 11.2
-     - 11.0
-     - 11.3
-     - 11.1
-     - 55.4
+     - 7.3
+     - 7.8
+     - 7.5
+     - 7.6
+     - 7.6
+     - 37.8
    * - droop
+     - 7.1
+     - 6.6
+     - 6.5
+     - 6.3
      - 6.4
-     - 6.5
-     - 6.2
-     - 6.5
-     - 6.5
-     - 32.1
+     - 32.8
    * - startup
-     - 5.5
-     - 4.4
-     - 4.8
-     - 4.7
-     - 4.5
-     - 23.9
+     - 3.8
+     - 3.8
+     - 3.9
+     - 3.6
+     - 3.4
+     - 18.5
    * - settle
-     - 2.6
-     - 2.5
-     - 2.5
-     - 2.5
-     - 2.6
-     - 12.7
+     - 3.2
+     - 3.2
+     - 3.1
+     - 3.3
+     - 3.1
+     - 15.8
    * - loop
-     - 0.5
-     - 0.5
      - 0.6
      - 0.4
+     - 0.5
+     - 0.4
      - 0.6
-     - 2.6
+     - 2.5
    * - drivers
      - 0.4
+     - 0.5
      - 0.4
      - 0.4
      - 0.4
-     - 0.4
-     - 2.0
-   * - noise
-     - 0.3
-     - 0.2
-     - 0.3
-     - 0.1
-     - 0.3
-     - 1.2
+     - 2.2
    * - headroom
      - 0.2
+     - 0.3
+     - 0.2
+     - 0.3
+     - 0.3
+     - 1.2
+   * - noise
+     - 0.2
+     - 0.3
      - 0.2
      - 0.2
      - 0.2
+     - 1.1
+   * - buffer
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
      - 0.2
-     - 1.0
 
-The runs add up to 276 core-minutes, so eight cores need at least 34.6 minutes. The
-30-minute aim leaves about 220 for the benches, and the run misses it; that item stays on
-signoff/pending. The whole runs so far:
+The runs add up to 213 core-minutes, so eight cores need at least 26.6 minutes; the spec
+check's last runs, startup at sf_cold and fs_hot, began about 3.5 minutes before its end,
+and the other cores stood idle through its last minute. The whole runs so far:
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +134,17 @@ signoff/pending. The whole runs so far:
    * - 44cd815
      - 36.3 min
      - pedestal back on the configuration's xtrtol
+   * - 6474a49
+     - 37.4 min
+     - documents only; the same figures as 44cd815
+   * - e954b85
+     - 28.4 min
+     - KLU, gmin-stepping operating point, reltol 5e-3 in pedestal and column, start-up
+       clock without breakpoints, own tests beside the sign-off, ripple in three phases
+   * - a4ebb7d
+     - 27.9 min
+     - ripple back on four phases with each pass's edges from its start, shaper levels
+       without breakpoints in the ripple bench
 
 Changes that cut the run, compared at tt and ss_cold
 ----------------------------------------------------
@@ -278,47 +297,56 @@ Against the configuration's own control, on the sources of this section, and wit
      - 0.09283
 
 ``xtrtol=14`` cut the pedestal runs from 106 core-minutes (whole run of cd58463) to 78
-(whole run of b2d39ae) and moved the figure by at most 1.25% of the limit at tt and
-ss_cold, but in that whole run it moved ff_hot sample 2 from 0.1986 to 0.2108 mV, 2.4% of the limit, and past
-the stretch row's 0.2 mV. It was taken out again.
+(whole run of b2d39ae) and moved the figure by at most 1.25% of the limit at tt and ss_cold,
+but in that whole run it moved ff_hot sample 2 from 0.1986 to 0.2108 mV, 2.4% of the limit,
+and past the stretch row's 0.2 mV. It was taken out again.
 
 Solver, tolerances and the ripple pattern
 -----------------------------------------
 
-Commit e954b85 changes the benches' numerical set-up and the ripple pattern. "Before" is the
-whole run of commit 6474a49; "after" is ``signoff sim`` of each bench of e954b85 at tt and
-ss_cold, pedestal and ripple on their first two mismatch samples, with other runs sharing
-the machine.
+Commits e954b85 and a4ebb7d change the benches' numerical set-up and the ripple pattern.
+"Before" is the whole run of commit 6474a49; "after" is ``signoff sim`` of each bench as it
+now stands at tt and ss_cold (fs_hot too for ripple), pedestal and ripple on their first two
+mismatch samples, with other runs sharing the machine.
 
-- KLU. The pedestal run at ss_cold, sample 2, took 11.0 minutes in the whole run where its
+- KLU. The pedestal run at ss_cold, sample 2, took 11.0 minutes in that whole run where its
   neighbours took 6. ngspice's rusage over its first 455 ns showed the same 5606 iterations
   as sample 1, but the sparse solver had chosen a pivot order with 29476 fill-ins instead of
-  4242, and factoring took 59 s against 4.8 s. ``.options klu`` orders the matrix without
-  regard to the values: 5478 fill-ins in both samples, 2.9 s of factoring, the same
-  iterations and time points, and every figure below within the last printed digit where
-  nothing else changed (droop, settle, ripple).
-- Operating point. The plain Newton start never converged in a whole-column bench (with
-  ``itl1=1000`` as well), and ngspice then fell back on dynamic gmin stepping. ``noopiter``
-  goes straight to gmin stepping: 871 iterations and 9 s instead of 1020 and 21 s at
-  ss_cold, sample 2, with the outputs and VOCM equal to 40 pV. The startup bench starts from
-  a supply at 0 V and keeps the plain start.
+  4242, and factoring took 59 s against 4.8 s. The settle run at tt had 10786 fill-ins and
+  30 s of factoring. ``.options klu`` orders the matrix without regard to the values: 5478
+  fill-ins in both pedestal samples, 4547 in settle, 3 to 6 s of factoring, the same
+  iterations and time points, and every figure within the last printed digit where nothing
+  else changed (droop, settle, ripple before its pattern change).
+- Operating point. The plain Newton start failed in every whole-column run of the whole run
+  of 6474a49 (with ``itl1=1000`` as well), and ngspice then fell back on dynamic gmin
+  stepping. ``noopiter`` goes straight to gmin stepping: 871 iterations and 9 s instead of
+  1020 and 21 s at ss_cold, sample 2, with the outputs and VOCM equal to 40 pV. The startup
+  bench starts from a supply at 0 V and keeps the plain start.
 - Relative tolerance. Pedestal and column run with ``reltol=5e-3`` instead of 1e-3. Every
-  pedestal read is the same zero-input operation and every column read is held to 15 mV, and
-  neither figure moved by more than 1.3% of its limit; the pedestal runs take 3.5 minutes
-  instead of 6.
+  pedestal read is the same zero-input operation and every column read is held to 15 mV.
+  Neither figure moved by more than 1.3% of its limit at tt and ss_cold. In the whole run
+  the column's INL at ff_hot moved further, from 0.452 to 0.344 mV (3.6% of the limit); a
+  column run at ff_hot with ``reltol=5e-4`` read 0.484 mV, so the INL there is not settled
+  in the tolerance, while at its worst corner, ss_cold, it read 1.1751 mV before and 1.1747
+  after. The pedestal
+  at ff_hot, sample 2, moved from 0.1986 to 0.2017 mV (0.6% of the limit), past the
+  stretch row's 0.2 mV.
 - Start-up clock. The startup bench's clock and flop inputs come from B sources, whose pwl
   function sets no time breakpoints. Through the first half of the ramp each clock edge
   otherwise cut the time step while the column had not yet woken (176 time points per
   100 ns against 415 once it runs). All five corners ran, and the figure moved by 0.01% of
   the limit.
-- Ripple pattern. The ripple bench runs three ripple phases instead of four. The fourth,
-  edges 2.3 ns before the strobe ends, erred by at most 0.32 mV in the whole run of 6474a49,
-  and by at least 0.55 mV less than the sampling phase of the same run, which gave the
-  figure in every run that gave one. The pattern also put a pass's first ripple edge up to 16 ns before
-  the pass started when its phase came early in the period, so the bp pass's first edge
-  fell 2.3 ns before the last strobe of the pass before it. Each pass's edges now start
-  with the pass; this changes the transfer and bp phases' own figures (transfer 0.05 to
-  0.31 mV before, 0.01 to 0.21 mV after, at tt and fs_hot) but not the row's.
+- Ripple pattern. The pattern began each pass's edges at their phase in the period in which
+  the pass began, so the strobe pass's first edge fell 2.5 ns before the last strobe of the
+  transfer pass and the bp pass's first edge 15 ns before the last strobe of the strobe
+  pass. Each pass's edges now start with the pass. The row's figure at tt, ff_hot and
+  fs_hot comes from the sampling pass, which did not change; the transfer pass's own figure
+  fell from 0.05 to 0.31 mV to 0.01 to 0.21 mV at tt and fs_hot. At ss_cold and sf_cold the
+  rejected reads moved from the transfer pass to the strobe pass at sf_cold; at ss_cold two
+  samples are still rejected in the transfer pass and one in the strobe pass
+  (doc/design_notes.rst).
+  The shaper's levels set no breakpoints in this bench; their edges fall 5 ns after a
+  sampling edge, and the sampling pass moved by 0.2% of the limit or less without them.
 - Own tests. ``make test`` runs the project's tests beside ``signoff run`` (40 s of one
   core) instead of before it.
 
@@ -343,13 +371,13 @@ the machine.
    * - ripple.error_mv
      - tt, 1 and 2
      - 0.84819, 0.83073
-     - 0.84819, 0.83073
-     - none
+     - 0.84930, 0.83060
+     - 0.11%, 0.01% of 1 mV
    * - ripple.error_mv
      - fs_hot, 1 and 2
      - 0.98110, 1.01191
-     - 0.98110, 1.01191
-     - none
+     - 0.98214, 1.01362
+     - 0.10%, 0.17% of 1 mV
    * - ripple.error_mv
      - ss_cold, 1 and 2
      - rejected (read common mode +5.7, +7.3 mV)
@@ -386,8 +414,8 @@ the machine.
      - 0.05487, 0.20494
      - 0.01%, 0.01% of 2 us
 
-In every pedestal variant tried (B sources, reltol 2e-3, 3e-3 and 5e-3) tt sample 1 read
-0.1357 to 0.1361 mV, against 0.1420 with the configuration's control, while the other
+In every pedestal variant tried (B sources, reltol 2e-3, 3e-3, 5e-3 and 1e-2) tt sample 1
+read 0.1356 to 0.1361 mV, against 0.1420 with the configuration's control, while the other
 samples moved by 0.5% of the limit or less.
 
 Tried and not kept:
@@ -443,18 +471,32 @@ Tried and not kept:
      - column.inl_mv, ss_cold
      - 1.1751, 1.2387
      - 2.1% of 3 mV
+   * - B sources for the shaper's levels in the column bench
+     - column.inl_mv, tt and ss_cold
+     - 0.2198, 0.3177; 1.1747, 1.9183
+     - 3.3%, 25% of 3 mV
+   * - ripple without its strobe phase (15% shorter)
+     - ripple reads at ss_cold and sf_cold
+     - the strobe pass's reads 5.3 to 8.7 mV below VOCM
+     - a rejection that the shorter run would hide
+   * - reltol 1e-2 in the pedestal bench
+     - pedestal.rms_mv, tt, 1 and 2
+     - 0.14200, 0.13705; 0.13557, 0.13699
+     - 1.29%, 0.01%, and no faster than 5e-3
 
-Without breakpoints at the clock edges the time step runs across the switching edges on
-trapezoidal integration alone, and the sampled charges follow it; with them each edge
-restarts on a first-order step. The droop bench with ``reltol=5e-4`` read 0.21598 mV at tt,
-0.5% of the limit from the default's 0.22096, so the droop figure is settled at the default
-and the 2e-3 figure is not.
+With breakpoints, ngspice restarts each clock and shaper edge on a short first-order step;
+without them the step crosses those edges on trapezoidal integration under the truncation
+error alone, and the written and held values, which the INL and the ripple error compare,
+moved by up to 30% (INL) and 95% (ripple) of their limits. The droop bench with
+``reltol=5e-4`` read 0.21598 mV at tt, 0.5% of the limit from the default's 0.22096, so the
+droop figure is settled at the default and the 2e-3 figure is not.
 
-On a 455 ns pedestal record at tt (7317 iterations at the configuration's control) these
-left the iterations within 3%: ``abstol`` 1e-11 and 1e-10, ``vntol=1e-5``, ``itl4`` 20 and
-40 (the rejected time points come from the truncation error, not from Newton failures),
-``bypass=1`` (OSDI devices do not bypass) and a 5 ns step limit. ``xmu=0.3`` raised them to
-8233 and Gear integration to 11799 (with B sources, against 6252).
+On a 455 ns pedestal record at tt with B sources (6252 iterations) these left the
+iterations within 3%: ``abstol`` 1e-11 and 1e-10, ``vntol=1e-5``, ``itl4`` 20 and 40 (the
+rejected time points come from the truncation error, not from Newton failures) and
+``bypass=1`` (OSDI devices do not bypass); Gear integration raised them to 11799. With the
+configuration's sources (7317 iterations) ``xmu=0.45`` gave 7126 and ``xmu=0.3`` 8233. At
+ss_cold with KLU and reltol 2e-3, a 5 ns step limit gave 5623 iterations against 5625.
 
 Time-step control
 -----------------
@@ -511,8 +553,8 @@ other runs sharing the machine.
 Patterns
 --------
 
-- The ripple bench runs one transient of four passes (clean, then one for each of three
-  ripple phases) instead of a transient for each, and each pass is four clocks. It writes and reads the
+- The ripple bench runs one transient of five passes (clean, then one for each ripple
+  phase) instead of five transients, and each pass is four clocks. It writes and reads the
   two full-scale cells only. With four cells at +300, -100, +100 and -300 mV, the two
   +/-100 mV cells erred by at most 0.38 mV where the full-scale cells of the same pass erred
   by up to 1.39 mV, in every pass of two samples at tt and at ss_cold.

@@ -82,19 +82,23 @@ Column bench over 30 minutes
    0.5 ns, and the bench may take 60 minutes.
 
 Sparse pivot order that cost a factor of ten
-   The pedestal run at ss_cold, sample 2, took 11 minutes in the whole run where the other
-   samples took 6, and again in a rerun. It made the same Newton iterations and time points
-   as sample 1, but the sparse solver had ordered its matrix with 29476 fill-ins instead of
-   4242, and factoring took 59 s of its first 455 ns instead of 4.8 s. The whole-column
-   benches now use KLU, which orders the matrix without regard to its values: 5478 fill-ins
-   in both samples, and the same iterations and figures.
+   The pedestal run at ss_cold, sample 2, took 11 minutes in the whole run of 6474a49 where
+   the other samples took 6, and again in a rerun. It made the same Newton iterations and
+   time points as sample 1, but the sparse solver had ordered its matrix with 29476 fill-ins
+   instead of 4242, and factoring took 59 s of its first 455 ns instead of 4.8 s. The
+   whole-column benches now use KLU, which orders the matrix without regard to its values:
+   5478 fill-ins in both samples, and the same iterations and figures.
 
 Ripple edges before their pass
-   The ripple pattern began each pass's edges at its phase in the period in which the pass
-   began, so a phase early in the period put its first edge up to 16 ns before the pass
-   started. The bp pass thus put an edge 2.3 ns before the last strobe of the pass before
-   it, which read that pass's last cell with two phases. Each pass's edges now start with
-   the pass. The row's figure, from the sampling phase, did not move.
+   The ripple pattern began each pass's edges at their phase in the period in which the pass
+   began, so a phase early in the period put the pass's first edge before the pass started.
+   The strobe pass's first edge fell 2.5 ns before the last strobe of the transfer pass, and
+   the bp pass's first edge 15 ns before the last strobe of the strobe pass. In the whole
+   run of commit 6474a49, five of the six rejected reads at ss_cold and sf_cold were that
+   last transfer read. Each pass's edges now start with the pass. The transfer pass then
+   reads within 5 mV of VOCM at sf_cold and at ss_cold sample 3 (5.1 mV off at sample 2),
+   and the strobe pass itself pulls the read common mode 5.3 to 8.7 mV below VOCM at
+   sf_cold and ss_cold (open, with the ripple row).
 
 Drivers, bias and buffer
 ------------------------
@@ -186,10 +190,9 @@ A searched start fails to converge at the cold corners
 Ripple in five transients
    The ripple bench ran a clean transient and four rippled ones for every mismatch sample,
    each with its own operating point and a rerun of the same writes. The bench now runs one
-   transient of passes over the same two full-scale cells, with the supply's ripple switched
+   transient of five passes over the same two full-scale cells, with the supply's ripple switched
    on and moved to the next phase just after the last strobe of each pass, and each pass is
-   four clocks long, just what two reads at 20 MHz need. The phase with edges 2.3 ns before
-   the strobe ends was later left out (doc/ci_budget.rst), so there are four passes.
+   four clocks long, just what two reads at 20 MHz need.
 
 Outputs outside the cascodes' range at the slow corners
    At full-scale output the low side put the NMOS cascodes in triode at ss_cold. The high side
@@ -306,11 +309,12 @@ Ripple read error from the output common mode at ss_cold
    With the amplifier whose CMFB drives all of the folding current, the two ss_cold samples
    err by at most 0.85 mV, but the measurement rejects them: in the passes whose ripple edge
    falls between the refresh and the strobe, the read common mode rises by about 4 mV and
-   VOCM falls by about 4 mV (5.6 to 10.4 mV apart at ss_cold and sf_cold in the whole run,
-   against 5 mV). At tt they sit 3.9 mV apart at most. A 1 pF capacitor from the bias block's PB to VDD changed neither, because
-   PB already follows VDD through its diode. The remaining fix is a VOCM that holds through
-   the CMFB's refresh kicks and an output common mode that keeps its level across a supply
-   step between refreshes.
+   VOCM falls by about 4 mV (5.6 to 10.4 mV apart at ss_cold and sf_cold in the whole run of
+   44cd815, against 5 mV; see also the entry on ripple edges before their pass). At tt they
+   sit 3.9 mV apart at most. A 1 pF capacitor from the bias block's PB to VDD changed
+   neither, because PB already follows VDD through its diode. The remaining fix is a VOCM
+   that holds through the CMFB's refresh kicks and an output common mode that keeps its
+   level across a supply step between refreshes.
 
 Plate A lags a supply kick on the write bus
    A supply edge on the sampling instant moves the write bus common mode by about 6 mV, mostly
@@ -360,7 +364,7 @@ Read common mode under mismatch
    59.3 degrees at sf_cold, against 65.5 before.
 
 Slow common-mode start at ss_cold
-   In the whole run the startup bench at ss_cold found the output common mode near 0.15 V
+   In an earlier whole run the startup bench at ss_cold found the output common mode near 0.15 V
    for 0.3 us after the supply ramp, then 0.82 V, and still moving at the end of a 0.6 us
    record. With the record at 1.5 us it read 0.71 us. Since the CMFB drives all of the
    folding current, the bench reads 0.21 us at ss_cold and at sf_cold, and the record ends

@@ -11,7 +11,7 @@ says more, from the first cut's whole run.
 The first whole-column cut was then read and run by a reviewer who had no part in its
 design, and who worked the cases C1 to C8 through the netlists with short single-bench runs.
 Their results, in the second table, come from the whole run named in the README (commit
-44cd815), on the schematic with estimated wire loads, at the worst corner.
+a4ebb7d), on the schematic with estimated wire loads, at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,9 @@ Review of the first cut
        current, and the replica is four times larger.
      - Every whole-column bench at every corner; tests/test_measure.py holds the
        rejection's tests.
-     - every pedestal run at every corner within 5 mV of VOCM; ripple at ss_cold and sf_cold rejected, 5.6 to 10.4 mV under the ripple, open (whole run)
+     - every pedestal run at every corner within 5 mV of VOCM; ripple at ss_cold and sf_cold
+       rejected, the transfer-phase pass 5.1 to 5.7 mV above VOCM and the strobe-phase pass
+       5.3 to 8.7 mV below, open (whole run)
    * - C4
      - Bench selects 2.5 ns after CLK, at the edge of the slow corners' read blanking; RD
        closed twice in settle at ss_cold.
@@ -194,12 +196,14 @@ Review of the first cut
    * - C6
      - CI time: 62 minutes on 8 cores.
      - serious
-     - xtrtol=7, the ripple bench in one transient on its two full-scale cells, a looser
-       charge tolerance in the pedestal bench, a settled start with 4 refresh clocks, a
-       2 ns step limit, a 0.5 us start-up record, each shown within 2% of the limits at tt
-       and ss_cold.
+     - xtrtol=7, the ripple bench in one transient on its two full-scale cells, looser
+       charge and relative tolerances in the pedestal bench and a looser relative tolerance
+       in the column bench, a settled start with 4 refresh clocks, a 2 ns step limit, a
+       0.5 us start-up record with its clock free of breakpoints, KLU and a gmin-stepping
+       operating point, each shown within 2% of the limits at tt and ss_cold; the project's
+       own tests beside the sign-off.
      - doc/ci_budget.rst from the whole run.
-     - whole run 36.3 minutes; open, on signoff/pending
+     - whole run 27.9 minutes, 213 core-minutes
    * - C7
      - Droop bench without reads during the hold.
      - minor

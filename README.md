@@ -29,14 +29,14 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 Every figure below comes from the schematics with estimated wire loads and junction areas.
 Nothing here comes from an extracted layout or from the model, neither of which is built yet.
 "Whole run" is one `.ci/run` (`signoff run signoff/kursa.toml`) from a fresh clone of commit
-44cd815, with an empty HOME.
+a4ebb7d, with an empty HOME; it took 27.9 minutes.
 
 | Row | Limit | tt | Worst corner | Status | Run |
 |---|---|---|---|---|---|
-| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.142 mV (sample 1) | 0.199 mV (ff_hot, sample 2) | met | whole run |
-| Pedestal rms, stretch | 0.2 mV | 0.142 mV | 0.199 mV (ff_hot, sample 2) | met, with 0.7% to spare | whole run |
-| Ripple error, 3 samples | 1 mV | 0.87 mV (sample 3) | 1.01 mV (fs_hot, sample 2) | open: over the limit at fs_hot; ss_cold and sf_cold give no figure (read common mode 5.6 to 10.4 mV off VOCM under ripple) | whole run |
-| Write-read INL | 3 mV | 0.22 mV | 1.18 mV (ss_cold) | met | whole run |
+| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.136 mV (sample 1) | 0.202 mV (ff_hot, sample 2) | met | whole run |
+| Pedestal rms, stretch | 0.2 mV | 0.136 mV | 0.202 mV (ff_hot, sample 2) | printed, over by 0.9%; 0.199 mV in the whole run of 6474a49, before the pedestal bench's looser tolerance (doc/ci_budget.rst) | whole run |
+| Ripple error, 3 samples | 1 mV | 0.86 mV (sample 3) | 1.01 mV (fs_hot, sample 2) | open: over the limit at fs_hot; ss_cold and sf_cold give no figure (the transfer-phase pass lifts the read common mode 5.1 to 5.7 mV above VOCM, the strobe-phase pass pulls it 5.3 to 8.7 mV below) | whole run |
+| Write-read INL | 3 mV | 0.22 mV | 1.17 mV (ss_cold) | met | whole run |
 | Read settling at 20 ns | 0.2% | 0.024% | 0.30% (ss_cold) | open; at most 0.083% at the other corners | whole run |
 | Read settling at the strobe, 21.2 to 22.8 ns after RD | | 0.005% | 0.19% (ss_cold) | printed | whole run |
 | Droop over 1 us at 85 C | 1 mV | 0.22 mV | 0.64 mV (ss_cold) | met | whole run |
@@ -68,6 +68,11 @@ first write (the column bench writes 12 unread samples instead). The measurement
 run in which any read's output common mode lies more than 5 mV from VOCM, or in which RD
 closes other than once before a read's strobe.
 
+The whole-column benches solve with KLU, and the pedestal and column benches run with a
+relative tolerance of 5e-3 instead of 1e-3, which moved their figures by at most 1.3% of the
+limits at tt and ss_cold. At ff_hot the INL reads 0.34 mV, against 0.45 mV at the default
+tolerance and 0.48 mV at 5e-4; doc/ci_budget.rst gives every comparison.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45 with
@@ -76,7 +81,7 @@ d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`):
 | Command | What it does |
 |---|---|
 | `make column` | builds the logic and the bench inputs, then runs the column bench at the typical corner |
-| `make test` | installs pytest if it is missing, runs the project's own tests, then `signoff run signoff/kursa.toml` |
+| `make test` | installs pytest if it is missing, then runs the project's own tests beside `signoff run signoff/kursa.toml` |
 
 `make test` is what `.ci/run` calls. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and passives that the locked corners leave out; it
