@@ -13,11 +13,10 @@ VCK clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 
 .csparam supply={vdd}
 
-* SOLVER
-* KLU orders the matrix once for good; the operating point goes straight to gmin stepping,
-* where the plain Newton start always failed. Every read is held to 15 mV, and the INL moved
-* by 0.1% of its limit with a relative tolerance five times the default (doc/ci_budget.rst).
-.options klu noopiter reltol=5e-3
+* TIME STEP
+* Every read is held to 15 mV, and the INL moved by 0.1% of its limit with a relative
+* tolerance five times the default (doc/ci_budget.rst).
+.options reltol=5e-3
 
 .control
 set num_threads=1

@@ -8,11 +8,6 @@ KURSA column: +300 mV held 1 us with the write bus at -300 mV, against one clock
 VSUP vsup 0 {vdd}
 RSUP vsup avdd 0.5
 
-* SOLVER
-* KLU orders the matrix once for good; the operating point goes straight to gmin stepping,
-* where the plain Newton start always failed. doc/ci_budget.rst compares both.
-.options klu noopiter
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)

@@ -10,14 +10,10 @@ RSUP vsup avdd 0.5
 
 * TIME STEP
 * Every read here is the same zero-input operation, so the spread is insensitive to the
-* time step's charge and relative tolerances, and looser ones cut this bench's iterations by
-* half. doc/ci_budget.rst compares them with the configuration's own at tt and ss_cold.
+* time step's charge and relative tolerances: the looser charge tolerance cuts its time points
+* by a third and the relative one its iterations further. doc/ci_budget.rst compares them with
+* the configuration's own at tt and ss_cold.
 .options chgtol=1e-13 reltol=5e-3
-
-* SOLVER
-* KLU orders the matrix once for good; the operating point goes straight to gmin stepping,
-* where the plain Newton start always failed. doc/ci_budget.rst compares both.
-.options klu noopiter
 
 .control
 set num_threads=1

@@ -9,11 +9,6 @@ KURSA column: 20 mV square supply ripple at 20 MHz against a clean supply
 * one phase of the clock a pass
 RSUP vsup avdd 0.5
 
-* SOLVER
-* KLU orders the matrix once for good; the operating point goes straight to gmin stepping,
-* where the plain Newton start always failed. doc/ci_budget.rst compares both.
-.options klu noopiter
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(rdany)

@@ -8,11 +8,6 @@ KURSA column: a normal read, then full-scale reads with a 200 ns transfer
 VSUP vsup 0 {vdd}
 RSUP vsup avdd 0.5
 
-* SOLVER
-* KLU orders the matrix once for good; the operating point goes straight to gmin stepping,
-* where the plain Newton start always failed. doc/ci_budget.rst compares both.
-.options klu noopiter
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(smp) v(xcol.vocm) v(xcol.rd0) v(xcol.rd1) v(xcol.rd2) v(xcol.vra)
