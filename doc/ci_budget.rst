@@ -145,6 +145,21 @@ and the other cores stood idle through its last minute. The whole runs so far:
      - 27.9 min
      - ripple back on four phases with each pass's edges from its start, shaper levels
        without breakpoints in the ripple bench
+   * - 236261f
+     - 31.0 min
+     - the same benches, with their solver options moved into one include; the host ran
+       slower (below)
+
+The whole run of 236261f simulated the same decks as that of a4ebb7d and gave the same
+figures, but took 1858 s instead of 1675: its runs added up to 234 core-minutes, the droop
+runs took 21% longer and the startup runs 24% longer, and the planted fault's runs 36 s
+instead of 26. A 455 ns pedestal record took 117 s alone after it, against 107 s beside three
+other runs that morning. The machine's speed varies by that much, so the 30-minute aim needs
+about 25 fewer core-minutes to hold on a slow host; signoff/pending keeps it open. Untried or
+not yet compared: ``chgtol=1e-12`` in the pedestal bench (12% fewer iterations on a 455 ns
+record at tt), 100 ns instead of 200 ns transfers in the settle bench (the output moves by
+0.004% of full scale between them at ff_hot), and a longer step limit through the start-up
+ramp, where the 1 ns limit sets the time points.
 
 Changes that cut the run, compared at tt and ss_cold
 ----------------------------------------------------

@@ -203,7 +203,8 @@ Review of the first cut
        operating point, each shown within 2% of the limits at tt and ss_cold; the project's
        own tests beside the sign-off.
      - doc/ci_budget.rst from the whole run.
-     - whole run 27.9 minutes, 213 core-minutes
+     - whole run 27.9 minutes, 213 core-minutes; 31.0 minutes for the same benches on a
+       slower host; open, on signoff/pending
    * - C7
      - Droop bench without reads during the hold.
      - minor

@@ -29,7 +29,8 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 Every figure below comes from the schematics with estimated wire loads and junction areas.
 Nothing here comes from an extracted layout or from the model, neither of which is built yet.
 "Whole run" is one `.ci/run` (`signoff run signoff/kursa.toml`) from a fresh clone of commit
-a4ebb7d, with an empty HOME; it took 27.9 minutes.
+a4ebb7d, with an empty HOME; it took 27.9 minutes. The same benches took 31.0 minutes at
+236261f on a slower host, so the 30-minute aim stays open on signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status | Run |
 |---|---|---|---|---|---|
