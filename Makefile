@@ -1,10 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kursa.toml
+ARRAY_CONFIG := signoff/kursa_array.toml
 
-.PHONY: all deps pattern column test test-own signoff clean
+.PHONY: all deps pattern layout column test test-own signoff clean
 
-all: rtl pattern
+all: rtl pattern layout
 
 -include rtl/rtl.mk
 -include crossings/crossings.mk
@@ -20,6 +21,19 @@ pattern: build/pattern/column_pattern.inc
 build/pattern/column_pattern.inc: benches/make_pattern.py
 	$(PYTHON) benches/make_pattern.py build/pattern
 
+# LAYOUT
+# The array drawn by its script with the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/kursa_array.gds
+
+build/layout/kursa_array.gds: layout/kursa_array.py
+	klayout -zz -r layout/kursa_array.py
+
+doc/kursa_array_layout.png: build/layout/kursa_array.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py
+
 # MAIN JOB
 column: all
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
@@ -33,7 +47,9 @@ test-own:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) test-rtl
 
+# The drawn array's own configuration is short, so it runs first.
 signoff:
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -31,18 +31,27 @@ XMRAN PLAN RD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMRBP PLBP RD SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRBN PLBN RD SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ESTIMATED WIRE LOADS
-* Bottom plate over substrate (2 x 132 um^2 of Metal5) and the wires to the switches
-CPAP PLAP VSS 6f
-CPAN PLAN VSS 6f
-CPBP PLBP VSS 2f
-CPBN PLBN VSS 2f
-* n-wells: MW's on the write bus, the dummy's on plate A
-CWP WBP VSS 4f
-CWN WBN VSS 4f
-CDP PLAP VSS 2f
-CDN PLAN VSS 2f
 .ends kursa_cell
+
+* DUMMY CELL
+* Drawn like a cell at each end of the column, so that the end cells see the same
+* neighbours. Plate A is tied to VSS and plate B to VCMS, and every switch is held off.
+.subckt kursa_dummy WBP WBN SUMP SUMN VCMS VRA VDD VSS
+XCP1 VCMS VSS cap_cmim w=11.49u l=11.49u
+XCP2 VCMS VSS cap_cmim w=11.49u l=11.49u
+XCN1 VCMS VSS cap_cmim w=11.49u l=11.49u
+XCN2 VCMS VSS cap_cmim w=11.49u l=11.49u
+XMWP VSS VDD WBP WBP sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMWN VSS VDD WBN WBN sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDP VSS VDD VSS VSS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMDN VSS VDD VSS VSS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMBP VCMS VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBN VCMS VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRAP VSS VSS VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRAN VSS VSS VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRBP VCMS VSS SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRBN VCMS VSS SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends kursa_dummy
 
 .subckt kursa_array WBP WBN SUMP SUMN VCMS VRA
 + BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BP12 BP13 BP14 BP15
@@ -56,6 +65,7 @@ CDN PLAN VSS 2f
 + VDD VSS
 
 * CELLS
+XD0 WBP WBN SUMP SUMN VCMS VRA VDD VSS kursa_dummy
 XC0 WBP WBN SUMP SUMN VCMS VRA BP0 WR0 WRN0 RD0 VSS kursa_cell
 XC1 WBP WBN SUMP SUMN VCMS VRA BP1 WR1 WRN1 RD1 VSS kursa_cell
 XC2 WBP WBN SUMP SUMN VCMS VRA BP2 WR2 WRN2 RD2 VSS kursa_cell
@@ -88,140 +98,6 @@ XC28 WBP WBN SUMP SUMN VCMS VRA BP28 WR28 WRN28 RD28 VSS kursa_cell
 XC29 WBP WBN SUMP SUMN VCMS VRA BP29 WR29 WRN29 RD29 VSS kursa_cell
 XC30 WBP WBN SUMP SUMN VCMS VRA BP30 WR30 WRN30 RD30 VSS kursa_cell
 XC31 WBP WBN SUMP SUMN VCMS VRA BP31 WR31 WRN31 RD31 VSS kursa_cell
+XD1 WBP WBN SUMP SUMN VCMS VRA VDD VSS kursa_dummy
 
-* ESTIMATED WIRE LOADS
-* Buses run the full column, about 1 mm of Metal2 at 0.15 fF/um
-CBWP WBP VSS 150f
-CBWN WBN VSS 150f
-CBSP SUMP VSS 150f
-CBSN SUMN VSS 150f
-* Gate lines from the drivers, about 100 um each
-CLBP0 BP0 VSS 15f
-CLBP1 BP1 VSS 15f
-CLBP2 BP2 VSS 15f
-CLBP3 BP3 VSS 15f
-CLBP4 BP4 VSS 15f
-CLBP5 BP5 VSS 15f
-CLBP6 BP6 VSS 15f
-CLBP7 BP7 VSS 15f
-CLBP8 BP8 VSS 15f
-CLBP9 BP9 VSS 15f
-CLBP10 BP10 VSS 15f
-CLBP11 BP11 VSS 15f
-CLBP12 BP12 VSS 15f
-CLBP13 BP13 VSS 15f
-CLBP14 BP14 VSS 15f
-CLBP15 BP15 VSS 15f
-CLBP16 BP16 VSS 15f
-CLBP17 BP17 VSS 15f
-CLBP18 BP18 VSS 15f
-CLBP19 BP19 VSS 15f
-CLBP20 BP20 VSS 15f
-CLBP21 BP21 VSS 15f
-CLBP22 BP22 VSS 15f
-CLBP23 BP23 VSS 15f
-CLBP24 BP24 VSS 15f
-CLBP25 BP25 VSS 15f
-CLBP26 BP26 VSS 15f
-CLBP27 BP27 VSS 15f
-CLBP28 BP28 VSS 15f
-CLBP29 BP29 VSS 15f
-CLBP30 BP30 VSS 15f
-CLBP31 BP31 VSS 15f
-CLWR0 WR0 VSS 15f
-CLWR1 WR1 VSS 15f
-CLWR2 WR2 VSS 15f
-CLWR3 WR3 VSS 15f
-CLWR4 WR4 VSS 15f
-CLWR5 WR5 VSS 15f
-CLWR6 WR6 VSS 15f
-CLWR7 WR7 VSS 15f
-CLWR8 WR8 VSS 15f
-CLWR9 WR9 VSS 15f
-CLWR10 WR10 VSS 15f
-CLWR11 WR11 VSS 15f
-CLWR12 WR12 VSS 15f
-CLWR13 WR13 VSS 15f
-CLWR14 WR14 VSS 15f
-CLWR15 WR15 VSS 15f
-CLWR16 WR16 VSS 15f
-CLWR17 WR17 VSS 15f
-CLWR18 WR18 VSS 15f
-CLWR19 WR19 VSS 15f
-CLWR20 WR20 VSS 15f
-CLWR21 WR21 VSS 15f
-CLWR22 WR22 VSS 15f
-CLWR23 WR23 VSS 15f
-CLWR24 WR24 VSS 15f
-CLWR25 WR25 VSS 15f
-CLWR26 WR26 VSS 15f
-CLWR27 WR27 VSS 15f
-CLWR28 WR28 VSS 15f
-CLWR29 WR29 VSS 15f
-CLWR30 WR30 VSS 15f
-CLWR31 WR31 VSS 15f
-CLWRN0 WRN0 VSS 15f
-CLWRN1 WRN1 VSS 15f
-CLWRN2 WRN2 VSS 15f
-CLWRN3 WRN3 VSS 15f
-CLWRN4 WRN4 VSS 15f
-CLWRN5 WRN5 VSS 15f
-CLWRN6 WRN6 VSS 15f
-CLWRN7 WRN7 VSS 15f
-CLWRN8 WRN8 VSS 15f
-CLWRN9 WRN9 VSS 15f
-CLWRN10 WRN10 VSS 15f
-CLWRN11 WRN11 VSS 15f
-CLWRN12 WRN12 VSS 15f
-CLWRN13 WRN13 VSS 15f
-CLWRN14 WRN14 VSS 15f
-CLWRN15 WRN15 VSS 15f
-CLWRN16 WRN16 VSS 15f
-CLWRN17 WRN17 VSS 15f
-CLWRN18 WRN18 VSS 15f
-CLWRN19 WRN19 VSS 15f
-CLWRN20 WRN20 VSS 15f
-CLWRN21 WRN21 VSS 15f
-CLWRN22 WRN22 VSS 15f
-CLWRN23 WRN23 VSS 15f
-CLWRN24 WRN24 VSS 15f
-CLWRN25 WRN25 VSS 15f
-CLWRN26 WRN26 VSS 15f
-CLWRN27 WRN27 VSS 15f
-CLWRN28 WRN28 VSS 15f
-CLWRN29 WRN29 VSS 15f
-CLWRN30 WRN30 VSS 15f
-CLWRN31 WRN31 VSS 15f
-CLRD0 RD0 VSS 15f
-CLRD1 RD1 VSS 15f
-CLRD2 RD2 VSS 15f
-CLRD3 RD3 VSS 15f
-CLRD4 RD4 VSS 15f
-CLRD5 RD5 VSS 15f
-CLRD6 RD6 VSS 15f
-CLRD7 RD7 VSS 15f
-CLRD8 RD8 VSS 15f
-CLRD9 RD9 VSS 15f
-CLRD10 RD10 VSS 15f
-CLRD11 RD11 VSS 15f
-CLRD12 RD12 VSS 15f
-CLRD13 RD13 VSS 15f
-CLRD14 RD14 VSS 15f
-CLRD15 RD15 VSS 15f
-CLRD16 RD16 VSS 15f
-CLRD17 RD17 VSS 15f
-CLRD18 RD18 VSS 15f
-CLRD19 RD19 VSS 15f
-CLRD20 RD20 VSS 15f
-CLRD21 RD21 VSS 15f
-CLRD22 RD22 VSS 15f
-CLRD23 RD23 VSS 15f
-CLRD24 RD24 VSS 15f
-CLRD25 RD25 VSS 15f
-CLRD26 RD26 VSS 15f
-CLRD27 RD27 VSS 15f
-CLRD28 RD28 VSS 15f
-CLRD29 RD29 VSS 15f
-CLRD30 RD30 VSS 15f
-CLRD31 RD31 VSS 15f
 .ends kursa_array
