@@ -10,7 +10,9 @@ KURSA cell array alone: P-to-N match of the effective sampling capacitance
 .param va1=0.55 va2=0.85
 .csparam va1={va1}
 .csparam va2={va2}
-.csparam t_stop={2n + 12*op}
+.param t_step={2n + 12*op + 5n}
+.csparam t_step={t_step}
+.csparam t_stop={t_step + 30n}
 
 * TIME STEP
 * The default charge tolerance, 10 fC, is a tenth of the charge that a read moves, and
@@ -34,8 +36,14 @@ CRA VRA 0 10p
 * extracted array a step during a read reaches the summing nodes through the idle cells'
 * plates, and added 6 fF to the capacitance.
 VBUS BUS 0 PULSE({va1} {va2} {op + 0.5n} 1n 1n {op - 1n} {2*op})
-RBUSP BUS WBP 300
-RBUSN BUS WBN 300
+RBUSP BUSP WBP 300
+RBUSN BUSN WBN 300
+
+* BUS STEP
+* After the last read, with every cell idle, the buses step 0.3 V apart, as a full-scale
+* input change does while another cell is read.
+VSTEPP BUSP BUS PWL(0 0 {t_step} 0 {t_step + 1n} 0.15)
+VSTEPN BUSN BUS PWL(0 0 {t_step} 0 {t_step + 1n} -0.15)
 
 * SUMMING NODES AND CHARGE METERS
 * A capacitor on a copy of each source's current integrates it with the simulator's own
@@ -135,10 +143,28 @@ foreach cell 0 1 15 16 30 31
   end
 end
 
+* CHARGE OF THE BUS STEP
+let t_from = t_step - 1e-9
+let t_to = t_step + 25e-9
+let qp_from = 0
+let qp_to = 0
+let qn_from = 0
+let qn_to = 0
+meas tran qp_from find v(qp) at=$&t_from
+meas tran qp_to find v(qp) at=$&t_to
+meas tran qn_from find v(qn) at=$&t_from
+meas tran qn_to find v(qn) at=$&t_to
+if qp_from = 0 or qp_to = 0 or qn_from = 0 or qn_to = 0
+  echo "error: charge of the bus step not measured"
+  let missing = 1
+end
+let coupling = ((qp_to - qp_from) - (qn_to - qn_from))*1e-12/0.3*1e15
+
 let cap = total/12*1e15
 if missing = 0
   echo "pn_cap_diff_pct = $&worst"
   echo "cap_ff = $&cap"
+  echo "bus_coupling_ff = $&coupling"
 end
 .endc
 .end

@@ -54,9 +54,6 @@ VSS_X = -31.5
 VDD_X = -33.0
 EDGE_X = -34.0
 
-# Metal3 straps from the shields under the caps to the VSS bus
-SHIELD_STRAP_Y = {"upper": 27.0, "lower": 3.0}
-
 # Dummy cells at both ends: plate A to VSS, plate B to VCMS, every switch held off
 STRAP_Y = {"VCMS": 23.6, "VRA": 24.4}
 
@@ -250,23 +247,9 @@ def track(d, cell, y, x1, x2):
     d.box(cell, "Metal3", x1, y - 0.2, x2, y + 0.2)
 
 
-def draw_shields(d, band):
-    """Metal4 on VSS under the left column's two bottom plates, strapped on Metal3 to the VSS
-    bus. Every write-bus step reaches the held plates through MW's drain junction, and plate B
-    carries it into the summing bus through MRB; more plate A capacitance to ground makes that
-    step smaller. The shields also keep the gate lines off plate A."""
-    left = -MIM_GAP_X / 2 - CAP_SIDE
-    for row, strap_y in ((ROW_TOP, SHIELD_STRAP_Y["upper"]), (ROW_BOTTOM, SHIELD_STRAP_Y["lower"])):
-        d.box(band, "Metal4", left + 0.3, row + 0.3, left + CAP_SIDE - 0.3, row + CAP_SIDE - 0.3)
-        track(d, band, strap_y, VSS_X - 0.2, left + 0.7)
-        d.via(band, "Via3", "Metal3", "Metal4", left + 0.5, strap_y)
-        d.via(band, "Via3", "Metal3", "Metal4", VSS_X, strap_y)
-
-
 def draw_band(d, band, dummy):
     """Left half of the band between the rows: the exits of P1 and N2, their tracks to the
     centre, and P's tracks on to its switches. The right half is its mirror."""
-    draw_shields(d, band)
     strap, via = EXIT_TOP_LEFT
     plate_exits(d, band, strap, via, True, UPPER["B"], UPPER["A"])
     strap, via = EXIT_BOTTOM_LEFT

@@ -1,0 +1,133 @@
+Cell array layout
+=================
+
+kursa_array is drawn by ``layout/kursa_array.py``, run by ``make layout`` into
+``build/layout/kursa_array.gds``. The script places the kit's ``nmos``, ``pmos`` and ``cmim``
+PCells one at a time and draws every wire, via, well, tap and label itself. Every device size,
+the cell pitch and each track height sit in tables at its top, so a resized switch is a rerun.
+The GDS and the extraction are build outputs and are never committed.
+
+.. image:: kursa_array_layout.png
+   :width: 480
+
+The picture shows the lower end of the column (the dummy cell and the first two cells), made
+by ``layout/snapshot.py`` from the GDS of commit 5aa05e9.
+
+Floorplan
+---------
+
+The column is 68.0 um wide and 986.0 um tall (67,048 um^2): 32 cells on a 29.0 um pitch with
+a dummy cell at each end. The gate lines BP, WR, WRN and RD of each cell run across the column
+on Metal3 and carry their labels at the left edge, where the drivers sit. The buses run the
+length of the column on Metal4, mirrored on the two sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From the axis outward
+     - Device
+     - Bus over its source
+   * - 1
+     - MRA, 4 / 0.13 um
+     - VRA
+   * - 2
+     - MD, 5 / 0.3 um, n-well on plate A
+     - none
+   * - 3
+     - MW, 10 / 0.3 um, n-well on the write bus
+     - WBP, WBN
+   * - 4
+     - MB, 2 / 0.13 um
+     - VCMS
+   * - 5
+     - MRB, 2 / 0.13 um
+     - SUMP, SUMN
+   * - 6
+     - substrate ties
+     - VSS, then VDD
+
+Each cell holds four 200 fF units (11.49 um square) in a cross-quad between the two switch
+columns: P upper left and lower right, N upper right and lower left. Plate B is the MIM top
+plate. It leaves each unit on a TopMetal1 strap into the band between the two rows, drops
+through TopVia1 and Via4 to Metal4 and lands on a Metal3 track. Plate A leaves through Via4
+under the bottom plate's border. In the band each side's near unit lands on the upper pair of
+tracks, which run on to its switches, and its far unit on the lower pair, which runs to the
+axis. The two pairs swap halves at the axis, so the band is its own mirror except for the
+crossovers, where P's and N's legs take Metal2 and Metal4 in turn. A Metal4 strip on N's
+plate B leg balances the Metal4 leg of P (see the design notes).
+
+The summing buses are the outermost buses, so no plate wiring of the 31 idle cells crosses
+them, and MW is the outermost plate A switch, so the plate A track does not cross the write
+bus. A Metal4 shield on VSS lies under every bottom plate and is strapped to the VSS bus on
+Metal3; it keeps the gate lines off plate A and holds plate A against the write-bus steps that
+reach it through MW's drain junction.
+
+The dummy cells are drawn like a cell, with plate A and the MW drain on VSS, plate B on VCMS,
+the NMOS gates on VSS and the PMOS gates on VDD. Their Metal3 lines join the two sides' VSS,
+VDD, VCMS and VRA buses.
+
+Checks
+------
+
+``signoff run signoff/kursa_array.toml`` at commit 5aa05e9 passed the kit's KLayout DRC
+deck with no error (density and antenna rules are not run there), an LVS match of 476 devices
+(408 MOS, 136 MIM units with the dummies, parallel units merged), Magic's capacitance
+extraction (2,828 capacitors, no wire resistance), the array row and the planted layout fault.
+The first draft failed DRC only on the minimum area of isolated Metal2 and Metal3 via pads
+(0.144 um^2) and on a 0.11 um notch where a via pad stood out of a narrower track; pads and
+tracks are now 0.4 um wide.
+
+The array row, ``array.pn_cap_diff_pct``, is the worst P-to-N difference of a cell's
+effective sampling capacitance over cells 0, 1, 15, 16, 30 and 31, from a write at 0.55 V and
+at 0.85 V on both sides and the charge of each read. It reads 0.0010 to 0.0012% at the five
+corners (limit 0.02%), with 368 to 447 fF per side as the MIM corners move. The drafts before
+the crossover was balanced read 0.048 to 0.055%.
+
+Wiring capacitance
+------------------
+
+Total capacitance of each net class in the extracted netlist of commit 5aa05e9, summed over
+every capacitor on the net (to ground and to other nets), without the devices' own junction
+and gate capacitance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Per net
+     - Schematic estimate before the layout
+   * - Plate A, each side of a cell
+     - 38.6 fF (21.3 fF of it to the VSS shield)
+     - 8 fF
+   * - Plate B, each side of a cell
+     - 17.2 fF (P), 17.4 fF (N), of which 7.0 fF to its own plate A
+     - 2 fF
+   * - SUMP, SUMN
+     - 112.5 fF
+     - 150 fF
+   * - WBP, WBN
+     - 138.3 fF
+     - 150 fF plus 4 fF per cell of n-well
+   * - VCMS, VRA
+     - 277.9 fF, 236.8 fF
+     - none
+   * - BP, WR, WRN, RD lines
+     - 14.1, 19.2, 15.0, 20.4 fF
+     - 15 fF each
+
+Plate B's own 7.0 fF to plate A adds to the sampling capacitance, which is why the extracted
+cell reads 407.8 fF at tt against 399.9 fF on the schematic. The loop and noise benches still
+load each summing node with the array's earlier 150 fF estimate, which lies above the
+extracted 112.5 fF.
+
+Write-bus steps and the summing bus
+-----------------------------------
+
+While a cell is read, the write bus keeps following the input, and every step moves the
+floating plates of the other 31 cells through MW's drain junction. Their plate B wiring then
+couples the step into the summing bus. A bus-step run on the extracted array at ss_cold (both
+buses stepped by 0.3 V in opposite directions, every cell idle, summing nodes held) moved
+0.19 fC into each summing node, 0.63 fF per side, so a full-scale swing during a transfer
+reads about 0.95 mV off. The remaining coupling is MRB's own drain and source wiring
+(0.25 fF a cell). The droop bench meets this swing during its short-hold read, and the design
+notes give the three layouts that were tried against it.
