@@ -369,3 +369,56 @@ Slow common-mode start at ss_cold
    record. With the record at 1.5 us it read 0.71 us. Since the CMFB drives all of the
    folding current, the bench reads 0.21 us at ss_cold and at sf_cold, and the record ends
    0.5 us after the ramp.
+
+Array layout
+------------
+
+Entries here come from drawing kursa_array and simulating its extraction in the column.
+Figures marked extracted are from the Magic netlist of the drawn array; the other blocks
+stay schematics with estimated wire loads.
+
+Gate line coupled to one side's plate B
+   The first draft ran P's plate tracks across the band near the upper row and N's near the
+   lower row, so BP coupled 0.63 fF into P's plate B and 0.16 fF into N's. As BP falls at the
+   sampling edge that is about 0.4 fC of differential charge, an offset of about 1 mV. Each
+   side's near unit now lands on the upper pair of tracks and its far unit on the lower pair,
+   the pairs swap halves at the axis, and the gate lines moved 2 um further from the band.
+   BP couples 0.19 fF into both plates B.
+
+P-to-N capacitance difference from the crossovers
+   With the band mirrored, the array row still read 0.048 to 0.055% (limit 0.02%): whichever
+   side's plate B takes Metal4 at the axis gets 0.2 fF more capacitance to the plates A, on
+   every layer choice that was tried (P on Metal4 for both plates, for plate A only, or for
+   plate B only). A Metal4 strip on N's Metal2 leg gives N the same; at 1.0 and 1.89 um it
+   left 0.071 and -0.041 fF, and at 1.5 um the row reads under 0.001% at every corner.
+
+Write-bus steps reach the summing bus through the idle cells
+   On the extracted array the droop bench read 1.80 mV at ss_cold and 85 C (limit 1 mV),
+   against 0.64 mV on the schematic with estimated wire loads. The long hold was not the
+   cause. The short-hold read was 1.8 mV high, and it is the one read whose transfer sees the
+   write bus swing from +300 to -300 mV. Every step of the bus moves the floating plates of
+   the idle cells through MW's drain junction and wiring, and plate B couples into its side's
+   summing bus. Removing capacitors from a copy of the first draft's extracted netlist located
+   it: without
+   the capacitors between plate B and the summing buses the droop read 1.04 mV, without the
+   couplings between cells 1.98 mV, without those of the gate lines 1.84 mV, and with only the
+   capacitors to VSS 0.57 mV. The array bench now prints this coupling as bus_coupling_ff,
+   the differential charge into the summing nodes per volt of differential bus step with
+   every cell idle. Attempts, each with the droop bench at ss_cold and 85 C:
+
+   - First draft, the summing bus second from the caps with the plate tracks crossing it:
+     1.80 mV; plate B to its summing bus 0.41 fF and plate A 0.22 fF a cell.
+   - Summing bus outermost and MW the outermost plate A switch, so no plate track crosses the
+     summing bus or plate A's track the write bus, and the summing bus moved off MRB's drain
+     (kept): 1.41 mV; plate A to the summing bus 0 fF, plate B 0.25 fF, all of it MRB's own
+     drain and source wiring.
+   - A Metal4 shield on VSS under every bottom plate, which raised plate A from 23 to 39 fF
+     to ground: 1.31 mV, but the settle bench at ss_cold went from 0.33% to 0.40% at 20 ns,
+     because plate A's larger capacitance slows MRA's part of the read. The shields were
+     taken out.
+
+   In copies of the shielded array's extracted netlist the coupling at ss_cold moved from
+   -0.65 fF to -0.17 fF without MRB's plate B to summing bus capacitors, and to -0.49 fF
+   without MW's drain junction on plate A. The droop row stays open with these attempts. The
+   column bench's INL at ss_cold rose from 1.17 mV to 2.36 mV on the shielded array through
+   the same path.

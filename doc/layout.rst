@@ -11,7 +11,7 @@ The GDS and the extraction are build outputs and are never committed.
    :width: 480
 
 The picture shows the lower end of the column (the dummy cell and the first two cells), made
-by ``layout/snapshot.py`` from the GDS of commit 5aa05e9.
+by ``layout/snapshot.py`` from the GDS of commit d03a523.
 
 Floorplan
 ---------
@@ -58,9 +58,8 @@ plate B leg balances the Metal4 leg of P (see the design notes).
 
 The summing buses are the outermost buses, so no plate wiring of the 31 idle cells crosses
 them, and MW is the outermost plate A switch, so the plate A track does not cross the write
-bus. A Metal4 shield on VSS lies under every bottom plate and is strapped to the VSS bus on
-Metal3; it keeps the gate lines off plate A and holds plate A against the write-bus steps that
-reach it through MW's drain junction.
+bus. Nothing is drawn under the bottom plates but the gate lines: a Metal4 shield there held
+plate A against the write-bus steps but slowed the read (see the design notes).
 
 The dummy cells are drawn like a cell, with plate A and the MW drain on VSS, plate B on VCMS,
 the NMOS gates on VSS and the PMOS gates on VDD. Their Metal3 lines join the two sides' VSS,
@@ -69,24 +68,26 @@ VDD, VCMS and VRA buses.
 Checks
 ------
 
-``signoff run signoff/kursa_array.toml`` at commit 5aa05e9 passed the kit's KLayout DRC
+``signoff run signoff/kursa_array.toml`` at commit d03a523 passed the kit's KLayout DRC
 deck with no error (density and antenna rules are not run there), an LVS match of 476 devices
-(408 MOS, 136 MIM units with the dummies, parallel units merged), Magic's capacitance
-extraction (2,828 capacitors, no wire resistance), the array row and the planted layout fault.
+(340 MOS and 136 MIM units with the dummies, parallel units merged), Magic's capacitance
+extraction (2,828 capacitors, no wire resistance), the array row and the planted layout fault,
+in which the Via4 under the upper units' bottom plates is left out and LVS finds 68 of the
+MIM bottom plates on nets of their own.
 The first draft failed DRC only on the minimum area of isolated Metal2 and Metal3 via pads
 (0.144 um^2) and on a 0.11 um notch where a via pad stood out of a narrower track; pads and
 tracks are now 0.4 um wide.
 
 The array row, ``array.pn_cap_diff_pct``, is the worst P-to-N difference of a cell's
 effective sampling capacitance over cells 0, 1, 15, 16, 30 and 31, from a write at 0.55 V and
-at 0.85 V on both sides and the charge of each read. It reads 0.0010 to 0.0012% at the five
-corners (limit 0.02%), with 368 to 447 fF per side as the MIM corners move. The drafts before
-the crossover was balanced read 0.048 to 0.055%.
+at 0.85 V on both sides and the charge of each read. It reads 0.0007 to 0.0008% at the five
+corners (limit 0.02%) in that run, with 368 to 448 fF per side as the MIM corners move. The
+drafts before the crossover was balanced read 0.048 to 0.055%.
 
 Wiring capacitance
 ------------------
 
-Total capacitance of each net class in the extracted netlist of commit 5aa05e9, summed over
+Total capacitance of each net class in the extracted netlist of commit d03a523, summed over
 every capacitor on the net (to ground and to other nets), without the devices' own junction
 and gate capacitance:
 
@@ -97,37 +98,38 @@ and gate capacitance:
      - Per net
      - Schematic estimate before the layout
    * - Plate A, each side of a cell
-     - 38.6 fF (21.3 fF of it to the VSS shield)
+     - 23.1 fF (P), 23.2 fF (N)
      - 8 fF
    * - Plate B, each side of a cell
-     - 17.2 fF (P), 17.4 fF (N), of which 7.0 fF to its own plate A
+     - 17.1 fF (P), 17.3 fF (N), of which 7.25 and 7.31 fF to its own plate A
      - 2 fF
    * - SUMP, SUMN
-     - 112.5 fF
+     - 105.7 fF
      - 150 fF
    * - WBP, WBN
-     - 138.3 fF
+     - 131.3 fF
      - 150 fF plus 4 fF per cell of n-well
    * - VCMS, VRA
-     - 277.9 fF, 236.8 fF
+     - 261.9 fF, 231.9 fF
      - none
    * - BP, WR, WRN, RD lines
-     - 14.1, 19.2, 15.0, 20.4 fF
+     - 13.0, 18.3, 14.2, 19.6 fF
      - 15 fF each
 
-Plate B's own 7.0 fF to plate A adds to the sampling capacitance, which is why the extracted
-cell reads 407.8 fF at tt against 399.9 fF on the schematic. The loop and noise benches still
+Plate B's own 7.3 fF to plate A adds to the sampling capacitance, which is why the extracted
+cell reads 408.1 fF at tt against 399.9 fF on the schematic. The loop and noise benches still
 load each summing node with the array's earlier 150 fF estimate, which lies above the
-extracted 112.5 fF.
+extracted 105.7 fF.
 
 Write-bus steps and the summing bus
 -----------------------------------
 
 While a cell is read, the write bus keeps following the input, and every step moves the
-floating plates of the other 31 cells through MW's drain junction. Their plate B wiring then
-couples the step into the summing bus. A bus-step run on the extracted array at ss_cold (both
-buses stepped by 0.3 V in opposite directions, every cell idle, summing nodes held) moved
-0.19 fC into each summing node, 0.63 fF per side, so a full-scale swing during a transfer
-reads about 0.95 mV off. The remaining coupling is MRB's own drain and source wiring
-(0.25 fF a cell). The droop bench meets this swing during its short-hold read, and the design
-notes give the three layouts that were tried against it.
+floating plates of the other 31 cells through MW's drain junction and wiring. Their plate B
+wiring then couples the step into the summing bus. The array bench prints this as
+``bus_coupling_ff``, the differential charge into the summing nodes per volt of differential
+bus step with every cell idle: -0.74 fF at tt and -0.70 to -1.08 fF over the corners in the
+run of commit d03a523 (largest at ff_hot). A full-scale swing of 600 mV during a transfer
+then moves the read by 1.1 to 1.6 mV. Most of it is MRB's own drain and source wiring, 0.25 fF a cell.
+The droop bench meets this swing during its short-hold read, and the design notes give the
+three layouts that were tried against it.
