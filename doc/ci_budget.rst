@@ -1,14 +1,16 @@
 CI budget
 =========
 
-CI runs ``make test``: the project's own tests, then one whole ``signoff run
-signoff/kursa.toml`` on the 8-core machine, eight ngspice runs at a time, one thread each.
+CI runs ``make test``: the project's own tests beside ``signoff run signoff/kursa_array.toml``
+and then one whole ``signoff run signoff/kursa.toml`` on the 8-core machine, eight ngspice runs
+at a time, one thread each.
 Every figure is the wall time of one run in that whole run. Pedestal and ripple have three
 mismatch samples at each corner, and their entry is the sum of the three.
 
 A bench's cost is its transistor count times its Newton iterations. One PSP evaluation
 through OSDI costs about 12 us here and the column holds about 900 transistors, so every
-iteration costs about 11 ms whether the devices move or not. A clock period with its edges
+iteration costs about 11 ms whether the devices move or not. The extracted array adds its 20
+dummy-cell transistors and 2,828 capacitors, which cost about 20% more a run. A clock period with its edges
 takes about 73 time points in the pedestal bench and 128 in the column bench at the
 configuration's control, at about 4.5 iterations a point, so a microsecond of 40 MHz
 operation costs three to six minutes of one core. The figures below come from the run named
@@ -17,12 +19,115 @@ in the README's results.
 Minutes per bench and corner
 ----------------------------
 
-Wall minutes of each run in the whole run of commit a4ebb7d from a fresh clone with an empty
-HOME, eight runs at a time, so close to CPU minutes. Pedestal and ripple have three mismatch
-samples at each corner, and their entry is the sum of the three. The whole ``.ci/run`` took
-27.9 minutes (1675 s), of which the spec check took 1647 s and the planted fault's drivers
-runs 26 s; the project's own tests ran beside the spec check. The buffer bench, run for its
-rows, took under 0.3 minutes in all.
+Wall minutes of each run in the whole run of commit 94b9795 from a fresh clone with an empty
+HOME, eight runs at a time, so close to CPU minutes. It is the first whole run with the
+extracted array in every whole-column bench. Each run's minutes are the time from its command
+file to the last file that it wrote. Pedestal and ripple have three mismatch samples at each
+corner, and their entry is the sum of the three. The whole ``.ci/run`` took 22.4 minutes
+(1347 s) with a user time of 164.4 core-minutes. The array's own configuration took about
+one minute before it (DRC 11 s, LVS and extraction 8 s, the array bench at five corners 29 s,
+the layout fault 7 s), the column's spec check 1281 s, and the planted drivers fault 20 s; the
+project's own tests ran beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Total
+   * - pedestal
+     - 9.4
+     - 9.9
+     - 8.6
+     - 8.0
+     - 7.6
+     - 43.6
+   * - ripple
+     - 6.6
+     - 5.9
+     - 5.5
+     - 8.3
+     - 8.1
+     - 34.5
+   * - column
+     - 5.9
+     - 6.2
+     - 5.6
+     - 5.5
+     - 5.5
+     - 28.7
+   * - droop
+     - 5.5
+     - 5.1
+     - 4.9
+     - 5.1
+     - 5.2
+     - 25.8
+   * - startup
+     - 3.0
+     - 2.8
+     - 3.0
+     - 2.8
+     - 2.5
+     - 14.1
+   * - settle
+     - 2.5
+     - 2.5
+     - 2.5
+     - 2.4
+     - 2.3
+     - 12.1
+   * - loop
+     - 0.5
+     - 0.4
+     - 0.4
+     - 0.3
+     - 0.4
+     - 2.0
+   * - drivers
+     - 0.3
+     - 0.4
+     - 0.3
+     - 0.3
+     - 0.3
+     - 1.5
+   * - noise
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.9
+   * - headroom
+     - 0.2
+     - 0.2
+     - 0.1
+     - 0.2
+     - 0.2
+     - 0.8
+   * - buffer
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.2
+
+The runs add up to 164.2 core-minutes. The host of this run is faster than that of the runs
+below: the settle bench at tt alone took 106 s here with the decks and schematic array of
+commit 49540e9, against 3.2 minutes for the same run inside the whole run of a4ebb7d. On this
+host the extracted array costs about 20% more a run than the schematic with estimated wire
+loads (settle at tt alone, 127 s against 106 s). Scaled by 1.65 to 1.73, the ratio of the two
+settle runs with and without the 5% that eight runs at a time cost, the same run would add up
+to about 270 to 285 core-minutes on the host of a4ebb7d, over the 200 that a 2-core machine
+needs.
+signoff/pending keeps the CI time open.
+
+The earlier run of commit a4ebb7d, on the schematic array, for comparison (minutes):
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +254,10 @@ and the other cores stood idle through its last minute. The whole runs so far:
      - 31.0 min
      - the same benches, with their solver options moved into one include; the host ran
        slower (below)
+   * - 94b9795
+     - 22.4 min
+     - the extracted array in every whole-column bench, and the array's own configuration;
+       on a faster host (above), 164.4 core-minutes
 
 The whole run of 236261f simulated the same decks as that of a4ebb7d and gave the same
 figures, but took 1858 s instead of 1675: its runs added up to 234 core-minutes, the droop

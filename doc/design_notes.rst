@@ -316,6 +316,9 @@ Ripple read error from the output common mode at ss_cold
    that holds through the CMFB's refresh kicks and an output common mode that keeps its
    level across a supply step between refreshes.
 
+   On the extracted array (whole run of 94b9795) every ss_cold and sf_cold sample is still
+   rejected, with the read common mode 5.0 to 9.5 mV from VOCM.
+
 Plate A lags a supply kick on the write bus
    A supply edge on the sampling instant moves the write bus common mode by about 6 mV, mostly
    through the buffer's current sources. Plate A follows the bus through MW, whose on
@@ -323,7 +326,8 @@ Plate A lags a supply kick on the write bus
    BP opens the two plates lag the bus by 2.9 and 1.5 mV and the sample is off by up to
    0.8 mV (ss_cold) and 0.9 mV (fs_hot). Once every sample gave a figure, the whole run of
    commit cd58463 read 0.93 to 1.01 mV at fs_hot in this pass, over the 1 mV limit in
-   sample 2 (open, with the ripple row).
+   sample 2. On the extracted array (whole run of 94b9795) the pass reads 0.94 to 0.96 mV at
+   fs_hot, under the limit with little margin.
 
 Noise bench on a 300 fF summing bus
    The noise and loop benches loaded each summing node with 300 fF, the plan's round figure,
@@ -342,6 +346,11 @@ Read settling at ss_cold (open)
    - RD a poly RC after RST opens (kept): 0.210%, read window 21.2 ns.
    - With the amplifier's wider cascodes, new replica and CMFB, and the bias bypass: 0.292%
      at 20 ns and 0.185% at the strobe, 21.5 ns after RD closes.
+   - On the extracted array (whole run of 94b9795): 0.326% at 20 ns and 0.206% at the strobe.
+     Its plates carry more wiring than the schematic's estimate (plate A 23 fF against 8 fF,
+     plate B 17 fF against 2 fF). Single settle runs at ss_cold read 0.400% with VSS shields
+     that added 16 fF to each plate A, and 0.192% on the schematic array without any wire
+     load.
 
 Read common mode under mismatch
    Without mismatch the read common mode sat within 3.2 mV of VOCM at every corner. With the
@@ -419,6 +428,8 @@ Write-bus steps reach the summing bus through the idle cells
 
    In copies of the shielded array's extracted netlist the coupling at ss_cold moved from
    -0.65 fF to -0.17 fF without MRB's plate B to summing bus capacitors, and to -0.49 fF
-   without MW's drain junction on plate A. The droop row stays open with these attempts. The
-   column bench's INL at ss_cold rose from 1.17 mV to 2.36 mV on the shielded array through
-   the same path.
+   without MW's drain junction on plate A. The droop row stays open with these attempts. In
+   the whole run of 94b9795 the kept layout reads 0.95 mV at tt and 1.02 to 1.41 mV at the
+   other corners. The column bench's INL at ss_cold rose from 1.17 mV on the schematic to
+   2.48 mV in that run; the column writes levels up to 600 mV apart while it reads, so the
+   same path is the likely cause, but it was not isolated.

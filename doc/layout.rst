@@ -81,7 +81,8 @@ tracks are now 0.4 um wide.
 The array row, ``array.pn_cap_diff_pct``, is the worst P-to-N difference of a cell's
 effective sampling capacitance over cells 0, 1, 15, 16, 30 and 31, from a write at 0.55 V and
 at 0.85 V on both sides and the charge of each read. It reads 0.0007 to 0.0008% at the five
-corners (limit 0.02%) in that run, with 368 to 448 fF per side as the MIM corners move. The
+corners (limit 0.02%) in that run and in the whole run of commit 94b9795, with 368 to 448 fF
+per side as the MIM corners move. The
 drafts before the crossover was balanced read 0.048 to 0.055%.
 
 Wiring capacitance
@@ -129,7 +130,7 @@ floating plates of the other 31 cells through MW's drain junction and wiring. Th
 wiring then couples the step into the summing bus. The array bench prints this as
 ``bus_coupling_ff``, the differential charge into the summing nodes per volt of differential
 bus step with every cell idle: -0.74 fF at tt and -0.70 to -1.08 fF over the corners in the
-run of commit d03a523 (largest at ff_hot). A full-scale swing of 600 mV during a transfer
+whole run of commit 94b9795 (largest at ff_hot). A full-scale swing of 600 mV during a transfer
 then moves the read by 1.1 to 1.6 mV. Most of it is MRB's own drain and source wiring, 0.25 fF a cell.
 The droop bench meets this swing during its short-hold read, and the design notes give the
 three layouts that were tried against it.

@@ -26,33 +26,40 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads and junction areas.
-Nothing here comes from an extracted layout or from the model, neither of which is built yet.
-"Whole run" is one `.ci/run` (`signoff run signoff/kursa.toml`) from a fresh clone of commit
-a4ebb7d, with an empty HOME; it took 27.9 minutes. The same benches took 31.0 minutes at
-236261f on a slower host, so the 30-minute aim stays open on signoff/pending.
+"Whole run" is one `.ci/run` from a fresh clone of commit 94b9795 with an empty HOME: `signoff
+run signoff/kursa_array.toml`, then `signoff run signoff/kursa.toml`. It took 22.4 minutes with
+a user time of 164.4 core-minutes, on a faster host than earlier runs (doc/ci_budget.rst). In
+the source column, "extracted array" means the bench simulated kursa_array as extracted from
+its layout (Magic, capacitance only) with the other blocks as schematics with estimated wire
+loads and junction areas; "schematic" means a bench of blocks that stay schematics. Nothing
+here comes from the model, which is not built yet. The schematic figures of the whole run of
+commit a4ebb7d, before the layout, are given for comparison.
 
-| Row | Limit | tt | Worst corner | Status | Run |
-|---|---|---|---|---|---|
-| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.136 mV (sample 1) | 0.202 mV (ff_hot, sample 2) | met | whole run |
-| Pedestal rms, stretch | 0.2 mV | 0.136 mV | 0.202 mV (ff_hot, sample 2) | printed, over by 0.9%; 0.199 mV in the whole run of 6474a49, before the pedestal bench's looser tolerance (doc/ci_budget.rst) | whole run |
-| Ripple error, 3 samples | 1 mV | 0.86 mV (sample 3) | 1.01 mV (fs_hot, sample 2) | open: over the limit at fs_hot; ss_cold and sf_cold give no figure (the transfer-phase pass lifts the read common mode 5.1 to 5.7 mV above VOCM, the strobe-phase pass pulls it 5.3 to 8.7 mV below) | whole run |
-| Write-read INL | 3 mV | 0.22 mV | 1.17 mV (ss_cold) | met | whole run |
-| Read settling at 20 ns | 0.2% | 0.024% | 0.30% (ss_cold) | open; at most 0.083% at the other corners | whole run |
-| Read settling at the strobe, 21.2 to 22.8 ns after RD | | 0.005% | 0.19% (ss_cold) | printed | whole run |
-| Droop over 1 us at 85 C | 1 mV | 0.22 mV | 0.64 mV (ss_cold) | met | whole run |
-| Input-referred noise, .noise and kT/C estimate | 400 uV | 343 uV | 388 uV (ff_hot) | met | whole run |
-| Power at tt | 1.8 mW | 1.37 mW | | met | whole run |
-| Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | met | whole run |
-| Differential loop phase margin | 60 deg | 86.9 deg | 85.2 deg (ff_hot) | met | whole run |
-| Common-mode loop phase margin | 45 deg | 62.9 deg | 59.3 deg (sf_cold) | met | whole run |
-| Start-up after a 1 us supply ramp | 2 us | 0.055 us | 0.21 us (ss_cold, sf_cold) | met | whole run |
-| Cascode headroom at full-scale output | 30 mV | 45.5 mV | -11.0 mV (ss_cold) | open | whole run |
-| RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | met | whole run |
-| Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | met | whole run |
-| Model, logic bench, flow | | | | not built | |
+| Row | Limit | tt | Worst corner | Schematic, a4ebb7d | Source | Status |
+|---|---|---|---|---|---|---|
+| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.129 mV (sample 3) | 0.204 mV (ff_hot, sample 2) | 0.202 mV (ff_hot) | extracted array | met |
+| Pedestal rms, stretch | 0.2 mV | 0.129 mV | 0.204 mV (ff_hot, sample 2) | 0.202 mV | extracted array | printed, over by 2% at ff_hot sample 2 |
+| Ripple error, 3 samples | 1 mV | 0.93 mV (sample 2) | 0.96 mV (fs_hot, sample 2) | 1.01 mV (fs_hot) | extracted array | open: ss_cold and sf_cold give no figure, every read's common mode lies 5.0 to 9.5 mV from VOCM |
+| Write-read INL | 3 mV | 1.41 mV | 2.48 mV (ss_cold) | 1.17 mV (ss_cold) | extracted array | met |
+| Read settling at 20 ns | 0.2% | 0.024% | 0.33% (ss_cold) | 0.30% (ss_cold) | extracted array | open; at most 0.099% at the other corners |
+| Read settling at the strobe, 21.5 to 23.0 ns after RD | | 0.005% | 0.21% (ss_cold) | 0.19% (ss_cold) | extracted array | printed |
+| Droop over 1 us at 85 C | 1 mV | 0.95 mV | 1.41 mV (ss_cold) | 0.64 mV (ss_cold) | extracted array | open: over the limit at every corner but tt; the short-hold read sees the write bus swing (doc/layout.rst) |
+| Input-referred noise, .noise and kT/C estimate | 400 uV | 343 uV | 388 uV (ff_hot) | 388 uV (ff_hot) | schematic, summing bus at the earlier 150 fF estimate | met |
+| Power at tt | 1.8 mW | 1.37 mW | | 1.37 mW | extracted array | met |
+| Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | 0 | extracted array | met |
+| Differential loop phase margin | 60 deg | 86.9 deg | 85.2 deg (ff_hot) | 85.2 deg | schematic | met |
+| Common-mode loop phase margin | 45 deg | 62.9 deg | 59.3 deg (sf_cold) | 59.3 deg | schematic | met |
+| Start-up after a 1 us supply ramp | 2 us | 0.055 us | 0.26 us (ss_cold) | 0.21 us | extracted array | met |
+| Cascode headroom at full-scale output | 30 mV | 45.5 mV | -11.0 mV (ss_cold) | -11.0 mV | schematic | open |
+| RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | 21.2 ns | schematic | met |
+| Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | 0.986 | schematic | met |
+| Array: P-to-N difference of a cell's effective sampling capacitance | 0.02% | 0.0008% | 0.0008% (ff_hot) | | extracted array | met |
+| Array: DRC errors, LVS | 0, match | | | | layout | met |
+| Model, logic bench, flow | | | | | | not built |
 
-The whole run's table (build/signoff/kursa/spec/table.md of a CI run) gives every row at
+The array rows come from the same run's `signoff run signoff/kursa_array.toml`, which also
+prints the write-bus coupling into the summing nodes, -0.74 fF at tt and down to -1.08 fF at
+ff_hot (doc/layout.rst). The whole run's table (build/signoff/kursa/spec/table.md of a CI run) gives every row at
 every corner. doc/crossings.rst gives the blocks' shortest benches at the crossings of
 process, supply, temperature and passives.
 
@@ -71,18 +78,21 @@ closes other than once before a read's strobe.
 
 The whole-column benches solve with KLU, and the pedestal and column benches run with a
 relative tolerance of 5e-3 instead of 1e-3, which moved their figures by at most 1.3% of the
-limits at tt and ss_cold. At ff_hot the INL reads 0.34 mV, against 0.45 mV at the default
-tolerance and 0.48 mV at 5e-4; doc/ci_budget.rst gives every comparison.
+limits at tt and ss_cold. On the schematic array at ff_hot the INL read 0.34 mV, against
+0.45 mV at the default tolerance and 0.48 mV at 5e-4; doc/ci_budget.rst gives every
+comparison. These comparisons were made before the layout and were not repeated on the
+extracted array.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45 with
-d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`):
+d_cosim, Icarus Verilog, Yosys, KLayout with the kit's PCells, Magic, Netgen and the IHP SG13G2
+kit under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make column` | builds the logic and the bench inputs, then runs the column bench at the typical corner |
-| `make test` | installs pytest if it is missing, then runs the project's own tests beside `signoff run signoff/kursa.toml` |
+| `make column` | builds the logic, the bench inputs and the array's layout, then runs the column bench at the typical corner |
+| `make test` | installs pytest if it is missing, then runs the project's own tests beside `signoff run signoff/kursa_array.toml` and `signoff run signoff/kursa.toml` |
 
 `make test` is what `.ci/run` calls. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and passives that the locked corners leave out; it
@@ -117,6 +127,20 @@ Ports that differ from the plan, and why:
 | kursa_drivers WSEL, WSELN, RSELN, XFER, VALID, CLKL | the logic's selects and phases | the drivers combine one-hot selects with their own phase windows, and clock the logic with CLKL, which rises about 2.8 ns after CLK and falls about 0.7 ns after it at tt, so every select changes inside a blanking window |
 | kursa_column SMP | added | the next stage's sampling strobe, VALID and CLK, which ends before RD opens and before RST closes |
 | kursa_column AVDD | supply renamed | on an instance line of about 100 nodes, ngspice's parameter substitution turns a node named like the parameter vdd into a new node |
+
+## Cell array layout
+
+kursa_array is drawn by `layout/kursa_array.py` with the kit's PCells (`make layout`, part of
+`make all`): 32 cells and a dummy cell at each end in one column, 68.0 um by 986.0 um
+(67,048 um^2). Each cell's four 200 fF units sit in a cross-quad, P upper left and lower
+right, and the two sides' switches, buses and plate wiring are mirrored about the column's
+axis. `signoff run signoff/kursa_array.toml` checks it on its own: DRC with the kit's KLayout
+deck, LVS against spice/kursa_array.sp, Magic's capacitance extraction, the P-to-N difference
+of a cell's effective sampling capacitance from a short bench of the extracted array, and a
+planted layout fault. Every whole-column bench simulates the extracted array. doc/layout.rst
+gives the floorplan, the checks and the wiring capacitance of each net.
+
+![Lower end of the column: dummy cell and the first two cells](doc/kursa_array_layout.png)
 
 ## Timing of a clock period
 
@@ -163,6 +187,7 @@ drivers' own CLKL (benches/player.inc), through the same bridges and 200 Ohm.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file |
+| layout/ | the array's layout script and the script of its picture |
 | rtl/ | the pointer logic, its d_cosim top and its make rules |
 | benches/ | ngspice decks, the measurement code that turns their records into figures, and the generator of their inputs |
 | tests/ | tests of the measurement code; tests/rtl holds the logic's Icarus benches; tests/cases holds the bench inputs that benches/make_pattern.py generates; tests/faults holds the planted faults |
