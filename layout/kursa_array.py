@@ -82,13 +82,12 @@ class Drawing:
     def label(self, cell, layer, text, x, y):
         cell.shapes(self.layers[layer]).insert(pya.DText(text, x, y))
 
-    def pcell(self, cell, name, params, x, y, mirror=False):
+    def pcell(self, cell, name, params, x, y):
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             decl = self.library.layout().pcell_declaration(name)
             self.variants[key] = self.layout.add_pcell_variant(self.library, decl.id(), params)
-        trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-        cell.insert(pya.DCellInstArray(self.variants[key], trans))
+        cell.insert(pya.DCellInstArray(self.variants[key], pya.DTrans(x, y)))
 
     # VIAS
     def via(self, cell, cut, lower, upper, x, y, size=0.19):
@@ -116,7 +115,7 @@ def mos_geometry(length):
     source = (0.07, 0.23)
     gate = (0.34, 0.34 + length)
     drain_left = gate[1] + 0.11 if length > 0.13 else 0.58
-    return source, gate, (drain_left, drain_left + 0.16), drain_left + 0.23
+    return source, gate, (drain_left, drain_left + 0.16)
 
 
 def bus_x(name):
@@ -128,11 +127,11 @@ def drain_x(name):
     return DEVICE_X[name] + sum(drain) / 2
 
 
-def draw_switch(d, cell, kind, name, y_low, gate_y, source_net_x, drain_tracks):
+def draw_switch(d, cell, kind, name, y_low, gate_y, source_to_bus, drain_tracks):
     width, length = SIZES[name]
     x0 = DEVICE_X[name]
     d.pcell(cell, kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"}, x0, y_low)
-    source, gate, drain, active_right = mos_geometry(length)
+    source, gate, drain = mos_geometry(length)
     top = y_low + width
 
     # GATE CONTACT
@@ -147,17 +146,15 @@ def draw_switch(d, cell, kind, name, y_low, gate_y, source_net_x, drain_tracks):
     d.via(cell, "Via2", "Metal2", "Metal3", gate_x, gate_y)
 
     # SOURCE TO ITS BUS
-    sx = x0 + sum(source) / 2
-    if source_net_x is not None:
+    if source_to_bus:
         sy = SOURCE_Y if y_low < SOURCE_Y - 0.3 else y_low + 0.3
-        d.stack(cell, sx, sy, "Metal1", "Metal4")
+        d.stack(cell, x0 + sum(source) / 2, sy, "Metal1", "Metal4")
 
     # DRAIN TO THE PLATE TRACKS
-    dx = x0 + sum(drain) / 2
     for track_y in drain_tracks:
         d.box(cell, "Metal1", x0 + drain[0], min(y_low, track_y - 0.15), x0 + drain[1], max(top, track_y + 0.15))
-        d.stack(cell, dx, track_y, "Metal1", "Metal3")
-    return x0, sx, dx, top
+        d.stack(cell, drain_x(name), track_y, "Metal1", "Metal3")
+    return x0, top
 
 
 def draw_side(d, side):
@@ -170,7 +167,7 @@ def draw_side(d, side):
     # PLATE A DUMMY
     # Drain, source and well all on plate A, so its channel charge is all that it adds
     y_low = BAND_MID - 2.5
-    x0, sx, dx, top = draw_switch(d, side, "pmos", "MD", y_low, GATE_Y["WR"], None, [UPPER["A"]])
+    x0, top = draw_switch(d, side, "pmos", "MD", y_low, GATE_Y["WR"], False, [UPPER["A"]])
     d.box(side, "Metal1", x0 + 0.07, y_low - 0.5, x0 + 0.23, y_low)
     d.box(side, "Metal1", x0 + 0.75, y_low - 0.5, x0 + 0.91, y_low)
     d.box(side, "Metal1", x0 + 0.07, y_low - 1.4, x0 + 0.91, y_low - 0.5)
@@ -180,7 +177,7 @@ def draw_side(d, side):
     # WRITE SWITCH
     # Its n-well sits on the write bus
     y_low = BAND_MID - 5.0
-    x0, sx, dx, top = draw_switch(d, side, "pmos", "MW", y_low, GATE_Y["WRN"], True, [UPPER["A"]])
+    x0, top = draw_switch(d, side, "pmos", "MW", y_low, GATE_Y["WRN"], True, [UPPER["A"]])
     d.box(side, "Metal1", x0 + 0.07, y_low - 0.5, x0 + 0.23, y_low)
     d.box(side, "Metal1", x0 + 0.01, y_low - 1.4, x0 + 0.55, y_low - 0.5)
     well_tap(d, side, x0 + 0.31, y_low - 1.0)
@@ -275,9 +272,7 @@ def draw_band(d, band, dummy):
 
 def crossover(d, cell, plate):
     """P runs from the upper left to the lower right, N from the lower left to the upper right,
-    one on Metal2 and one on Metal4: the one place where the two sides are not mirrored. The
-    layers alternate between the plates, which halved the P-to-N difference of the plate A to
-    plate B parasitic against both crossovers on one layer pair."""
+    one on Metal2 and one on Metal4: the one place where the two sides are not mirrored."""
     x, y = CROSS_X[plate], CROSS_Y[plate]
     cuts = {"Metal2": ("Via2", "Metal2", "Metal3"), "Metal4": ("Via3", "Metal3", "Metal4")}
     for metal, start, end in ((CROSS_LAYER[plate][0], UPPER[plate], LOWER[plate]),
@@ -320,7 +315,7 @@ def draw_dummy_straps(d, cell):
         d.via(cell, "Via3", "Metal3", "Metal4", -x, y)
 
 
-def main(out_path, cells=CELLS):
+def main(out_path):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -341,12 +336,12 @@ def main(out_path, cells=CELLS):
     # COLUMN
     top = layout.create_cell("kursa_array")
     top.insert(pya.DCellInstArray(dummy.cell_index(), pya.DTrans(0, 0)))
-    for index in range(cells):
+    for index in range(CELLS):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, (index + 1) * PITCH)))
-    top.insert(pya.DCellInstArray(dummy.cell_index(), pya.DTrans(0, (cells + 1) * PITCH)))
+    top.insert(pya.DCellInstArray(dummy.cell_index(), pya.DTrans(0, (CELLS + 1) * PITCH)))
 
     # PORT LABELS
-    for index in range(cells):
+    for index in range(CELLS):
         for net, y in GATE_Y.items():
             d.label(top, "Metal3.text", f"{net}{index}", EDGE_X + 0.2, (index + 1) * PITCH + y)
     bottom = 0.5
@@ -362,5 +357,4 @@ def main(out_path, cells=CELLS):
     layout.write(out_path)
 
 
-main(os.environ.get("KURSA_ARRAY_GDS", "build/layout/kursa_array.gds"),
-     int(os.environ.get("KURSA_ARRAY_CELLS", CELLS)))
+main(os.environ.get("KURSA_ARRAY_GDS", "build/layout/kursa_array.gds"))
