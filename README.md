@@ -59,8 +59,8 @@ commit a4ebb7d, before the layout, are given for comparison.
 
 The array rows come from the same run's `signoff run signoff/kursa_array.toml`, which also
 prints the write-bus coupling into the summing nodes, -0.74 fF at tt and down to -1.08 fF at
-ff_hot (doc/layout.rst). The whole run's table (build/signoff/kursa/spec/table.md of a CI run) gives every row at
-every corner. doc/crossings.rst gives the blocks' shortest benches at the crossings of
+ff_hot (doc/layout.rst). The whole run's table (build/signoff/kursa/spec/table.md of a CI
+run) gives every row at every corner. doc/crossings.rst gives the blocks' shortest benches at the crossings of
 process, supply, temperature and passives.
 
 The noise estimate integrates the amplifier and read switches from 10 kHz to 10 GHz at the
