@@ -408,10 +408,9 @@ Write-bus steps reach the summing bus through the idle cells
    write bus swing from +300 to -300 mV. Every step of the bus moves the floating plates of
    the idle cells through MW's drain junction and wiring, and plate B couples into its side's
    summing bus. Removing capacitors from a copy of the first draft's extracted netlist located
-   it: without
-   the capacitors between plate B and the summing buses the droop read 1.04 mV, without the
-   couplings between cells 1.98 mV, without those of the gate lines 1.84 mV, and with only the
-   capacitors to VSS 0.57 mV. The array bench now prints this coupling as bus_coupling_ff,
+   it: without the capacitors between plate B and the summing buses the droop read 1.04 mV,
+   without the couplings between cells 1.98 mV, without those of the gate lines 1.84 mV, and
+   with only the capacitors to VSS 0.57 mV. The array bench now prints this coupling as bus_coupling_ff,
    the differential charge into the summing nodes per volt of differential bus step with
    every cell idle. Attempts, each with the droop bench at ss_cold and 85 C:
 
@@ -422,9 +421,8 @@ Write-bus steps reach the summing bus through the idle cells
      (kept): 1.41 mV; plate A to the summing bus 0 fF, plate B 0.25 fF, all of it MRB's own
      drain and source wiring.
    - A Metal4 shield on VSS under every bottom plate, which raised plate A from 23 to 39 fF
-     to ground: 1.31 mV, but the settle bench at ss_cold went from 0.33% to 0.40% at 20 ns,
-     because plate A's larger capacitance slows MRA's part of the read. The shields were
-     taken out.
+     to ground: 1.31 mV, but the settle bench at ss_cold went from 0.33% to 0.40% at 20 ns.
+     The shields were taken out.
 
    In copies of the shielded array's extracted netlist the coupling at ss_cold moved from
    -0.65 fF to -0.17 fF without MRB's plate B to summing bus capacitors, and to -0.49 fF

@@ -59,7 +59,8 @@ plate B leg balances the Metal4 leg of P (see the design notes).
 The summing buses are the outermost buses, so no plate wiring of the 31 idle cells crosses
 them, and MW is the outermost plate A switch, so the plate A track does not cross the write
 bus. Nothing is drawn under the bottom plates but the gate lines: a Metal4 shield there held
-plate A against the write-bus steps but slowed the read (see the design notes).
+plate A against the write-bus steps, but the settle bench read worse with it (see the design
+notes).
 
 The dummy cells are drawn like a cell, with plate A and the MW drain on VSS, plate B on VCMS,
 the NMOS gates on VSS and the PMOS gates on VDD. Their Metal3 lines join the two sides' VSS,
@@ -73,8 +74,7 @@ deck with no error (density and antenna rules are not run there), an LVS match o
 (340 MOS and 136 MIM units with the dummies, parallel units merged), Magic's capacitance
 extraction (2,828 capacitors, no wire resistance), the array row and the planted layout fault,
 in which the Via4 under the upper units' bottom plates is left out and LVS finds 68 of the
-MIM bottom plates on nets of their own.
-The first draft failed DRC only on the minimum area of isolated Metal2 and Metal3 via pads
+MIM bottom plates on nets of their own. The first draft failed DRC only on the minimum area of isolated Metal2 and Metal3 via pads
 (0.144 um^2) and on a 0.11 um notch where a via pad stood out of a narrower track; pads and
 tracks are now 0.4 um wide.
 
@@ -82,8 +82,8 @@ The array row, ``array.pn_cap_diff_pct``, is the worst P-to-N difference of a ce
 effective sampling capacitance over cells 0, 1, 15, 16, 30 and 31, from a write at 0.55 V and
 at 0.85 V on both sides and the charge of each read. It reads 0.0007 to 0.0008% at the five
 corners (limit 0.02%) in that run and in the whole run of commit 94b9795, with 368 to 448 fF
-per side as the MIM corners move. The
-drafts before the crossover was balanced read 0.048 to 0.055%.
+per side as the MIM corners move. The drafts before the crossover was balanced read 0.048 to
+0.055%.
 
 Wiring capacitance
 ------------------
