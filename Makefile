@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kursa.toml
 ARRAY_CONFIG := signoff/kursa_array.toml
 
-.PHONY: all deps pattern layout column test test-own signoff clean
+.PHONY: all deps pattern layout column test test-own signoff model-records clean
 
 all: rtl pattern layout
 
@@ -51,6 +51,30 @@ test-own:
 signoff:
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+
+# MODEL RECORDS
+# Too long for CI: the model bench at every corner, the model's transfer over 601 levels with
+# each corner's parameters, and the logic bench over 10^5 triggers. doc/model_records.rst keeps
+# the results.
+RECORD_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+RECORDS := build/records
+
+model-records: $(RECORD_CORNERS:%=$(RECORDS)/linearity_%.log) $(RECORDS)/logic_long.log
+	@grep -H "inl_mv\|gain" $(RECORD_CORNERS:%=$(RECORDS)/linearity_%.log)
+	@grep -H " = " $(RECORDS)/logic_long.log
+
+$(RECORDS)/model_%.log: all
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(RECORDS)/model_$* > $@ 2>&1 || { cat $@; exit 1; }
+
+$(RECORDS)/linearity_%.log: $(RECORDS)/model_%.log model/kursa_column.sv benches/model_linearity_tb.sv
+	iverilog -g2012 -Pmodel_linearity_tb.PARAMETERS=\"$(abspath $(RECORDS)/model_$*/spec/model/$*/model_parameters.txt)\" \
+	  -o $(RECORDS)/linearity_$*.vvp model/kursa_column.sv benches/model_linearity_tb.sv
+	vvp -n $(RECORDS)/linearity_$*.vvp > $@
+
+$(RECORDS)/logic_long.log: rtl/kursa_pointer.sv model/kursa_column.sv
+	@mkdir -p $(@D)
+	bash benches/logic.sh --long > $@
 
 clean:
 	rm -rf build

@@ -431,3 +431,43 @@ Write-bus steps reach the summing bus through the idle cells
    other corners. The column bench's INL at ss_cold rose from 1.17 mV on the schematic to
    2.48 mV in that run; the column writes levels up to 600 mV apart while it reads, so the
    same path is the likely cause, but it was not isolated.
+
+Model
+-----
+
+Entries here come from building the real-number model and its command bench. Figures are from
+`signoff sim signoff/kursa.toml model --corner tt` runs on the extracted array.
+
+Calibration levels not settled on the bus
+   The first calibration pattern brought each level in 16 ns before its sampling edge and
+   returned the input to zero after it. The fitted gain came out 1.0023, and the model then
+   read the pulses of the comparison about 0.25% low against the transistors. The write path
+   settles over a few of its 2.5 ns delays, so 16 ns leaves a part of the step behind. Each
+   level now holds from the previous slot's sampling edge, 43 ns, and the gain reads 1.0038.
+
+Sampling instant from a ramp
+   A 10 mV/ns ramp through the sampling edge gave a write-path delay of 2.51 ns (2.54 and
+   2.48 ns for a rising and a falling ramp). With it the model read up to 0.96 mV from the
+   transistors (limit 1 mV), worst on samples taken in the first 20 ns of a pulse, and the
+   errors of those reads fell with a longer delay. A pure delay and a first-order lag were
+   both fitted to the comparison's reads in a copy: the delay fitted best at 2.60 ns and
+   0.37 mV, the lag at 1.5 mV. The calibration now samples the rising edge of a positive and
+   a negative shaper pulse 15 ns after their start, which gives 2.57 ns and 0.48 mV. We keep
+   the pure delay, and the model's delay is the one measured on the waveform that the column
+   takes in use.
+
+Input stepped coarser than the delay's resolution
+   The model's bench first updated the shaper output every 50 ps, so the delayed input moved
+   in steps of up to 0.5 mV on a pulse's edge, and delays 30 ps apart gave the same read. The
+   bench steps every 5 ps, 0.07 mV on the steepest edge.
+
+Hold drift that is not a droop
+   The two cells held about 0.85 us in the calibration read 0.29 mV (+300 mV) and 0.71 mV
+   (-300 mV) above the same levels held one clock, at 27 C. With an earlier calibration
+   pattern, whose levels fell back to zero between cells, the same holds read 0.58 and
+   0.71 mV. The model takes the drift as its droop, in proportion to the hold, as the
+   specification asks; on the comparison's holds of 3 to 12 clocks it moves a read by at most
+   0.2 mV, and the comparison holds the result to its limit. The drift at 27 C is larger than
+   leakage alone gives, and moves with the pattern written during the hold, so the write
+   bus's steps are the likely cause (see "Write-bus steps reach the summing bus through the
+   idle cells"); it is not isolated.

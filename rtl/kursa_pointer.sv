@@ -3,9 +3,10 @@
 `timescale 1ns / 100ps
 
 module kursa_pointer #(
-    // A 3-cell read takes 6 clocks, so four queued triggers drain in 24 clocks
-    // and hold at most 12 cells, leaving a write ring of 20. The queue
-    // pointers need a power of two.
+    // A 3-cell read takes 6 clocks, so four queued triggers drain in 24 clocks.
+    // They hold at most 13 cells, because the last cell of the trigger in
+    // transfer is still held when a fourth new one is accepted, leaving a write
+    // ring of 19. The queue pointers need a power of two.
     parameter int QUEUE_DEPTH = 4,
     parameter int STAMP_BITS  = 7   // held samples span under 60 clocks, so 7 bits never alias
 ) (

@@ -12,7 +12,6 @@ mkdir -p "$build"
 passed=0
 failed=0
 unlisted=0
-reset_unknown=""
 
 is_listed() {
     local name
@@ -45,39 +44,6 @@ for tool in iverilog vvp ngspice yosys yosys-config make; do
     fi
 done
 
-# SELF-CHECKING BENCH
-if iverilog -g2012 -o "$build/kursa_pointer_tb.vvp" rtl/kursa_pointer.sv \
-        tests/rtl/kursa_pointer_tb.sv > "$build/compile_tb.log" 2>&1; then
-    vvp -n "$build/kursa_pointer_tb.vvp" > "$build/kursa_pointer_tb.log" 2>&1
-    while read -r _ name verdict detail; do
-        record "$name" "$verdict" "$detail"
-    done < <(grep '^CASE ' "$build/kursa_pointer_tb.log")
-    grep '^  ' "$build/kursa_pointer_tb.log"
-    if ! grep -q '^DONE ' "$build/kursa_pointer_tb.log"; then
-        record bench_finished FAIL "(no DONE line, see $build/kursa_pointer_tb.log)"
-    fi
-else
-    cat "$build/compile_tb.log"
-    record bench_compile FAIL "(see $build/compile_tb.log)"
-fi
-
-# RESET TEST
-if iverilog -g2012 -o "$build/kursa_pointer_reset_tb.vvp" rtl/kursa_pointer.sv \
-        tests/rtl/kursa_pointer_reset_tb.sv > "$build/compile_reset.log" 2>&1; then
-    vvp -n "$build/kursa_pointer_reset_tb.vvp" > "$build/kursa_pointer_reset_tb.log" 2>&1
-    reset_line=$(grep '^RESET ' "$build/kursa_pointer_reset_tb.log")
-    reset_unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9]*\)$/\1/p' "$build/kursa_pointer_reset_tb.log")
-    if [[ -n "$reset_line" && -n "$reset_unknown" ]]; then
-        read -r _ verdict detail <<< "$reset_line"
-        record reset_outputs_known "$verdict" "$detail"
-    else
-        record reset_outputs_known FAIL "(no result, see $build/kursa_pointer_reset_tb.log)"
-    fi
-else
-    cat "$build/compile_reset.log"
-    record reset_compile FAIL "(see $build/compile_reset.log)"
-fi
-
 # D_COSIM SMOKE DECK
 if make -s -f rtl/rtl.mk rtl > "$build/cosim_build.log" 2>&1; then
     timeout 600 ngspice -b tests/rtl/cosim_smoke.sp > "$build/cosim_smoke.log" 2>&1
@@ -96,19 +62,20 @@ else
 fi
 
 # SYNTHESISED NETLIST
-# The same bench runs on yosys' generic gates, to catch a difference between
-# the simulated and the synthesised reading of the RTL.
+# The logic bench runs on yosys' generic gates, to catch a difference between the
+# simulated and the synthesised reading of the RTL.
 if make -s -f rtl/rtl.mk synth-rtl > "$build/synth.log" 2>&1; then
     if iverilog -g2012 -o "$build/kursa_pointer_gates.vvp" build/rtl/kursa_pointer_synth.v \
-            "$(yosys-config --datdir)/simcells.v" tests/rtl/kursa_pointer_tb.sv > "$build/compile_gates.log" 2>&1; then
-        vvp -n "$build/kursa_pointer_gates.vvp" > "$build/kursa_pointer_gates.log" 2>&1
+            "$(yosys-config --datdir)/simcells.v" model/kursa_column.sv benches/logic_tb.sv \
+            > "$build/compile_gates.log" 2>&1; then
+        vvp -n "$build/kursa_pointer_gates.vvp" +clocks=4000 +seed=3 > "$build/kursa_pointer_gates.log" 2>&1
         cases=$(grep -c '^CASE ' "$build/kursa_pointer_gates.log")
-        gate_failed=$(grep -c '^CASE .* FAIL ' "$build/kursa_pointer_gates.log")
+        gate_failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$build/kursa_pointer_gates.log")
         cells=$(sed -n 's/^cells = //p' "$build/synth.log")
-        if grep -q '^DONE 0 failed' "$build/kursa_pointer_gates.log"; then
+        if [[ "$gate_failures" == 0 ]] && grep -q '^DONE ' "$build/kursa_pointer_gates.log"; then
             record gate_level PASS "($cases cases on $cells cells, no latch)"
         else
-            record gate_level FAIL "($gate_failed of $cases cases failed, see $build/kursa_pointer_gates.log)"
+            record gate_level FAIL "(${gate_failures:-no result} failed checks, see $build/kursa_pointer_gates.log)"
         fi
     else
         cat "$build/compile_gates.log"
@@ -119,8 +86,6 @@ else
     record synthesis FAIL "(latch, logic loop or yosys error, see $build/synth.log)"
 fi
 
-# FIGURES
-echo "failures = $failed"
-[[ -n "$reset_unknown" ]] && echo "reset_unknown_outputs = $reset_unknown"
+# RESULT
 echo "$passed passed, $failed failed"
 [[ $unlisted -eq 0 ]]
