@@ -132,8 +132,19 @@ module kursa_pointer #(
         end
     end
 
-    assign wsel   = 32'(CELLS'(1) << write_cell);
-    assign wsel_n = ~wsel;
+    // WRITE SELECTS
+    // Each select comes straight from its own flop, one-hot with write_cell, because the
+    // drivers want it settled within their blanking window, about 1.8 ns after the edge at tt;
+    // decoded from write_cell it took 2.5 ns at tt and 4.0 ns at the slow corner.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wsel   <= 32'd1;
+            wsel_n <= ~32'd1;
+        end else begin
+            wsel   <= 32'(CELLS'(1) << next_cell);
+            wsel_n <= ~32'(CELLS'(1) << next_cell);
+        end
+    end
 
     // READ SEQUENCER
     logic [QUEUE_BITS-1:0] head;
