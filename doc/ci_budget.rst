@@ -127,6 +127,45 @@ to about 270 to 285 core-minutes on the host of a4ebb7d, over the 200 that a 2-c
 needs.
 signoff/pending keeps the CI time open.
 
+Benches added after that run
+----------------------------
+
+The model, the logic's bench and the flow came after the whole runs above, with one planted
+fault each on the model's gain and on the logic. Their cost, each run alone on the same host:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall minutes
+     - Core-minutes
+     - Source
+   * - model bench at tt, three ngspice runs side by side
+     - 4.2
+     - 8.7
+     - `signoff sim` of the model bench at tt
+   * - the same under the followers' body fault, for column_gain
+     - 4.1
+     - 9.0
+     - the same bench in a patched copy
+   * - the same fault's buffer bench at five corners, for buffer_gain
+     - 0.2
+     - 0.2
+     - the buffer bench's own minutes in the whole run
+   * - logic bench and reset test, and the same under the logic fault
+     - 0.5
+     - 0.5
+     - `signoff sim` of the logic bench
+   * - flow
+     - 7.7
+     - 7.5
+     - `signoff sim` of the flow bench, which gives the command one core
+
+The model bench runs its three decks side by side, so it holds three cores for about four
+minutes, and the flow runs on one core for about eight. With these the whole run would add up
+to about 194 core-minutes on this host, against the 168.1 of aaeb22a. ci_time stays on
+signoff/pending with the host comparison above.
+
 The earlier run of commit a4ebb7d, on the schematic array, for comparison (minutes):
 
 .. list-table::

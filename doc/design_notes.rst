@@ -432,6 +432,30 @@ Write-bus steps reach the summing bus through the idle cells
    2.48 mV in that run; the column writes levels up to 600 mV apart while it reads, so the
    same path is the likely cause, but it was not isolated.
 
+Logic and flow
+--------------
+
+Entries here come from taking kursa_pointer through the kit's OpenROAD flow (flow/run.sh) and
+timing it with OpenSTA at the slow and fast Liberty corners with a 5% derate.
+
+Write selects later than the drivers' blanking window
+   Decoded from the write pointer, the routed write selects settled 2.5 ns after the logic's
+   rising edge at the typical Liberty corner and 4.0 ns at the slow one. The drivers close the
+   next cell's BP 1.84 ns after that edge at tt (1.39 ns at ff_hot, 2.10 to 2.72 ns at the
+   corners at 1.08 V, drivers bench of the whole run of aaeb22a). A select that moves later
+   re-closes the sampled cell's switches and opens them on its own edge, which breaks the
+   ordering of the design review's F5. The whole-column benches did not show it, because the
+   logic runs there through d_cosim with 10 ps delays. Each select now comes from its own flop,
+   and the SDC holds the write selects to the drivers' window less 0.3 ns: 1.8 ns at the slow
+   corner and 1.1 ns at the fast one. The routed selects settle in 1.30 and 0.56 ns.
+
+Routing congestion at 45% utilisation
+   With 45% core utilisation the detailed router still had 1,749 violations after 20 minutes
+   on two cores, most on Metal2 among the stamp comparators. At 30% utilisation and a
+   placement density of 0.40, with Metal2 and Metal3 given less of the global router's
+   capacity, the block routes with no violation, and the whole flow took 4.4 minutes on two
+   cores (flow/run.sh alone).
+
 Model
 -----
 

@@ -67,8 +67,9 @@ a4ebb7d), on the schematic with estimated wire loads, at the worst corner.
      - serious
      - Each cell keeps its sample's clock stamp. A trigger is accepted only if all its samples
        are intact and unheld, else dropped with ``error``.
-     - tests/rtl, 21 cases with every read checked against its write clock.
-     - 24 passed, 0 failed
+     - logic bench around the column model, 22 cases and a 15,000-clock random stream, every
+       read checked against the sample written at its clock; 10^5 triggers in the model records.
+     - logic.failures 0 of 173,875 checks; 0 of 2,631,964 over 10^5 triggers
    * - F7
      - Droop through floating plates: WR's injection lifts plate B, which leaks away in 1 us.
      - serious

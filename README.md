@@ -26,14 +26,19 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 
 ## Results
 
-"Whole run" is one `.ci/run` from a fresh clone of commit 94b9795 with an empty HOME: `signoff
-run signoff/kursa_array.toml`, then `signoff run signoff/kursa.toml`. It took 22.4 minutes with
-a user time of 164.4 core-minutes, on a faster host than earlier runs (doc/ci_budget.rst). In
-the source column, "extracted array" means the bench simulated kursa_array as extracted from
-its layout (Magic, capacitance only) with the other blocks as schematics with estimated wire
-loads and junction areas; "schematic" means a bench of blocks that stay schematics. Nothing
-here comes from the model, which is not built yet. The schematic figures of the whole run of
-commit a4ebb7d, before the layout, are given for comparison.
+"Whole run" is one `.ci/run` from a fresh clone of commit aaeb22a with an empty HOME: `signoff
+run signoff/kursa_array.toml`, then `signoff run signoff/kursa.toml`. It took 23.0 minutes with
+a user time of 168.1 core-minutes, and gave the same figures as the run of 94b9795, the first
+with the extracted array (doc/ci_budget.rst). In the source column, "extracted array" means
+the bench simulated kursa_array as extracted from its layout (Magic, capacitance only) with the
+other blocks as schematics with estimated wire loads and junction areas; "schematic" means a
+bench of blocks that stay schematics; "model" means the real-number model against a short
+transistor column with the extracted array. The model, logic and flow rows were added after
+that run and come from the runs named beside them; the model's runs of 823690a came before
+the write selects were registered in 3311a01, a change that keeps every output on its cycle
+(the logic bench and its gate-level run gave the same checks before and after it). The schematic figures of the whole run of
+commit a4ebb7d, before the layout, are given for comparison. doc/datasheet.rst gives every
+row's minimum, typical and maximum over the corners.
 
 | Row | Limit | tt | Worst corner | Schematic, a4ebb7d | Source | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +60,13 @@ commit a4ebb7d, before the layout, are given for comparison.
 | Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | 0.986 | schematic | met |
 | Array: P-to-N difference of a cell's effective sampling capacitance | 0.02% | 0.0008% | 0.0008% (ff_hot) | | extracted array | met |
 | Array: DRC errors, LVS | 0, match | | | | layout | met |
-| Model, logic bench, flow | | | | | | not built |
+| Model against the transistor column, worst read | 1 mV | 0.48 mV | 0.48 mV (row at tt; 0.54 to 1.79 mV at the other corners, doc/model_records.rst) | | model, model bench of 823690a | met |
+| Column gain, from the model's block runs | 0.98 to 1.02 | 1.0038 | 0.9983 to 1.0050 over the corners (row at tt) | | extracted array, model bench of 823690a | met |
+| Logic bench around the model, failed checks | 0 | 0 of 173,875 | | | logic, Icarus, `signoff sim` of 3311a01 | met |
+| Unknown outputs after reset, 256 releases | 0 | 0 | | | logic, Icarus, `signoff sim` of 3311a01 | met |
+| Flow: worst setup slack, slow and fast, 5% derate | 0 ns | | 0.498 ns (the write selects against the drivers' window) | | routed logic, OpenSTA, `bash flow/run.sh` on the sources of 3311a01 | met |
+| Flow: worst hold slack | 0 ns | | 0.161 ns (fast) | | routed logic, OpenSTA | met |
+| Flow: routing DRC and antenna violations | 0 | | 0 | | routed logic | met |
 
 The array rows come from the same run's `signoff run signoff/kursa_array.toml`, which also
 prints the write-bus coupling into the summing nodes, -0.74 fF at tt and down to -1.08 fF at
@@ -94,9 +105,14 @@ kit under `$PDK_ROOT`):
 | `make column` | builds the logic, the bench inputs and the array's layout, then runs the column bench at the typical corner |
 | `make test` | installs pytest if it is missing, then runs the project's own tests beside `signoff run signoff/kursa_array.toml` and `signoff run signoff/kursa.toml` |
 
-`make test` is what `.ci/run` calls. `make crossings` runs each block's shortest bench at the
-crossings of process, supply, temperature and passives that the locked corners leave out; it
-is not part of CI, and doc/crossings.rst records its results.
+`make test` is what `.ci/run` calls. It also installs matplotlib, which the datasheet's plot
+script and its tests import. Three targets run outside CI:
+
+| Command | What it does | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out | doc/crossings.rst |
+| `make model-records` | the model bench at every corner, the model's transfer over 601 levels with each corner's parameters, and the logic bench over 10^5 triggers | doc/model_records.rst |
+| `make plots` | the column, pedestal and settle benches whose records doc/plots.py draws for the datasheet | doc/*.png |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and
 tested on its own (`signoff help`). It runs the benches at the corners of the locked limits
@@ -182,6 +198,39 @@ The logic can't run an operating-point search before its transient, nor a transf
 clock stopped, so the other whole-column benches play the logic with flops clocked by the
 drivers' own CLKL (benches/player.inc), through the same bridges and 200 Ohm.
 
+The logic's own bench, benches/logic_tb.sv, runs kursa_pointer around the column model in
+Icarus. Every sample carries its own input level, and every read is checked against the
+sample written at its clock, over the design review's trigger sequences (first clock after
+reset, latencies 0, 1 and 29 to 31, reserved cells ahead of the write pointer, overlapping
+3-cell windows, a full queue) and a fixed-seed random stream of 15,000 clocks. A second bench
+releases reset 256 times, from every state of the inputs, and counts any X or Z on an output.
+benches/logic.sh runs both as the command bench `logic`; tests/rtl runs the first again on
+yosys' generic gates. flow/run.sh takes the logic through the kit's OpenROAD flow and times
+it at the slow and fast corners with a 5% derate, as the command bench `flow`.
+
+## Model
+
+model/kursa_column.sv is a real-number model of the column with the pointer's ports. Each
+cell holds the input difference delayed by the write path at its CLK rise and drifts at the
+held rate, and a read returns gain * v + cubic * v^3 plus the cell's pedestal. The model
+bench, benches/model.py, takes every parameter from its own block runs of the whole column at
+the corner (a pedestal read of the 32 cells and a calibration pattern of levels, pulse edges
+and long holds), then reads the same shaped pulses at random latencies and modes on the
+transistor column and in the model and prints the worst difference. doc/model_records.rst
+gives its parameters and agreement at every corner.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| drivers_wr_phase_early_tap | the WR phase gate takes the delay line's early tap | sampling_order at every corner |
+| array_plate_a_via_missing | a missing Via4 under the upper units' bottom plates | LVS of the array |
+| buffer_follower_body_on_supply | the followers' bodies tied to the supply | buffer_gain at every corner, and column_gain, the gain that the model takes from its block runs (0.868 against 1.0038 at tt) |
+| logic_latency_off_by_one | the trigger asks for the sample one clock older | logic_bench |
+
+Each patch in tests/faults begins with a line saying that it is a deliberate test bug; the
+sign-off applies it to a copy.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -190,7 +239,9 @@ drivers' own CLKL (benches/player.inc), through the same bridges and 200 Ohm.
 | layout/ | the array's layout script and the script of its picture |
 | rtl/ | the pointer logic, its d_cosim top and its make rules |
 | benches/ | ngspice decks, the measurement code that turns their records into figures, and the generator of their inputs |
-| tests/ | tests of the measurement code; tests/rtl holds the logic's Icarus benches; tests/cases holds the bench inputs that benches/make_pattern.py generates; tests/faults holds the planted faults |
+| model/ | the real-number model of the column |
+| flow/ | the logic's script, configuration and SDC for the kit's OpenROAD flow |
+| tests/ | tests of the measurement code; tests/rtl holds the d_cosim smoke deck and the gate-level run of the logic bench; tests/cases holds the bench inputs that benches/make_pattern.py generates; tests/faults holds the planted faults |
 | signoff/ | the configuration, the copy of the locked limits and the list of open items |
 | crossings/ | the configuration and make rules of the crossings that run outside CI |
-| doc/ | design review, design notes, CI budget, crossings |
+| doc/ | datasheet and its plot scripts, design review, design notes, model records, layout, CI budget, crossings |
