@@ -456,6 +456,12 @@ Routing congestion at 45% utilisation
    capacity, the block routes with no violation, and the whole flow took 4.4 minutes on two
    cores (flow/run.sh alone).
 
+Flow stages started before their inputs under CI
+   The first whole run with the flow stopped in its floorplan stage with no rule for
+   2_1_floorplan.sdc. CI's make runs with two jobs, and the flow's own make inherited the job
+   flags, so it started stages whose inputs were not made yet. flow/run.sh now clears the
+   inherited make flags, and the flow gives the same figures under a parallel make.
+
 Model
 -----
 

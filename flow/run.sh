@@ -44,9 +44,10 @@ set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 TCL
 
 # FLOW
-# yosys-abc hangs under a long TMPDIR.
+# yosys-abc hangs under a long TMPDIR. The flow's make runs serially: under a parallel make the
+# inherited job flags start stages before the files they need exist.
 cd "$work"
-if ! TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
+if ! TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$project/flow/config.mk" FLOW_BUILD="$work" WORK_HOME="$work" \
         NUM_CORES="$cores" finish > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
