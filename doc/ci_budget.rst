@@ -127,44 +127,137 @@ to about 270 to 285 core-minutes on the host of a4ebb7d, over the 200 that a 2-c
 needs.
 signoff/pending keeps the CI time open.
 
-Benches added after that run
-----------------------------
+Whole run with the model, the logic and the flow
+------------------------------------------------
 
-The model, the logic's bench and the flow came after the whole runs above, with one planted
-fault each on the model's gain and on the logic. Their cost, each run alone on the same host:
+The whole ``.ci/run`` of commit d5d5c5a, from a fresh clone with an empty HOME, took 21.8
+minutes with a user time of 109.4 core-minutes. It added the model bench at tt, the logic
+bench, the flow, and planted faults on the model's gain and on the logic to the benches
+above, and every row that the earlier runs also had gave the same figure. The host ran the
+same benches about twice as fast as in the run of 94b9795 above (pedestal 22.6 minutes
+against 43.6, settle 5.6 against 12.1), so minutes from the two runs don't compare.
+
+Wall minutes of each run, measured as above (model: three ngspice runs side by side; flow:
+one core):
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Wall minutes
-     - Core-minutes
-     - Source
-   * - model bench at tt, three ngspice runs side by side
-     - 4.2
-     - 8.7
-     - `signoff sim` of the model bench at tt
-   * - the same under the followers' body fault, for column_gain
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Total
+   * - pedestal
+     - 4.6
+     - 4.6
+     - 4.3
+     - 4.7
+     - 4.5
+     - 22.6
+   * - ripple
+     - 4.4
+     - 4.7
+     - 4.4
+     - 4.3
      - 4.1
-     - 9.0
-     - the same bench in a patched copy
-   * - the same fault's buffer bench at five corners, for buffer_gain
-     - 0.2
-     - 0.2
-     - the buffer bench's own minutes in the whole run
-   * - logic bench and reset test, and the same under the logic fault
-     - 0.5
-     - 0.5
-     - `signoff sim` of the logic bench
+     - 21.9
+   * - column
+     - 2.8
+     - 3.0
+     - 2.7
+     - 2.7
+     - 2.8
+     - 14.0
+   * - droop
+     - 2.8
+     - 2.7
+     - 2.6
+     - 2.9
+     - 3.0
+     - 13.9
+   * - startup
+     - 1.8
+     - 1.7
+     - 1.8
+     - 1.8
+     - 1.7
+     - 8.8
    * - flow
-     - 7.7
-     - 7.5
-     - `signoff sim` of the flow bench, which gives the command one core
+     - 8.0
+     - 
+     - 
+     - 
+     - 
+     - 8.0
+   * - settle
+     - 1.1
+     - 1.1
+     - 1.1
+     - 1.2
+     - 1.1
+     - 5.6
+   * - model
+     - 2.7
+     - 
+     - 
+     - 
+     - 
+     - 2.7
+   * - drivers
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 1.1
+   * - loop
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.1
+     - 0.2
+     - 1.0
+   * - headroom
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.6
+   * - noise
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.5
+   * - logic
+     - 0.2
+     - 
+     - 
+     - 
+     - 
+     - 0.2
+   * - buffer
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.1
 
-The model bench runs its three decks side by side, so it holds three cores for about four
-minutes, and the flow runs on one core for about eight. With these the whole run would add up
-to about 194 core-minutes on this host, against the 168.1 of aaeb22a. ci_time stays on
-signoff/pending with the host comparison above.
+The settle bench at tt alone took 81 s on this host, against 127 s on the host of 94b9795
+for the same extracted array. Scaled by 127/81 and by the 1.65 to 1.73 between that host and
+the developers' host of a4ebb7d, the run would add up to about 280 to 300 core-minutes there,
+over the 200 that a 2-core machine needs; signoff/pending keeps the CI time open.
+
+The runs add up to 101.1 minutes, about 106 core-minutes with the model's three runs. The
+planted faults took 3.3 minutes more: the model bench under the followers' body fault 2.5, the
+drivers fault 0.5, the logic fault 0.2 and the buffer bench under the body fault 0.1. The
+array's own configuration took about half a minute, and the project's tests ran beside.
 
 The earlier run of commit a4ebb7d, on the schematic array, for comparison (minutes):
 

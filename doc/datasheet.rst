@@ -107,7 +107,7 @@ A read takes two periods: a reset period, in which the amplifier's summing nodes
 VSR and its outputs shorted, and a transfer period, in which the cell's charge moves onto the
 feedback capacitors. The next stage samples at the falling edge of SMP, which ends the
 transfer period, at least 21.2 ns after the read switches close (ss_cold; 22.3 ns at tt).
-Times at tt from the drivers bench of the whole run of aaeb22a (schematic):
+Times at tt from the drivers bench of the whole run of d5d5c5a (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ Logic implementation
 
 flow/run.sh takes kursa_pointer through the kit's stock OpenROAD flow on ihp-sg13g2 and times
 the routed block with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners with a 5% derate. Figures from `bash flow/run.sh` on the sources of commit 3311a01:
+corners with a 5% derate. Figures from the flow bench of the whole run of d5d5c5a:
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ stands in signoff/pending with its reason.
 
 Rows over their limits: ripple_error gives no figure at ss_cold and sf_cold, where every
 read's common mode lies more than 5 mV from VOCM, and reads 0.82 to 0.93 mV at tt, 0.68 to
-0.80 mV at ff_hot and 0.94 to 0.96 mV at fs_hot over its three samples (whole run of aaeb22a,
+0.80 mV at ff_hot and 0.94 to 0.96 mV at fs_hot over its three samples (whole run of d5d5c5a,
 extracted array), so the table has no entry for it; settling, droop and cascode_headroom miss
 at the corners given in signoff/pending, with their attempts in design_notes.rst. The model's
 agreement is a row at tt; doc/model_records.rst gives it at the other corners. The logic's
@@ -249,7 +249,7 @@ and the flow's rows have no analog corner.
 
 Figures not in the table: the array's P-to-N difference of a cell's effective sampling
 capacitance is 0.0007 to 0.0008% (limit 0.02%, extracted array, array configuration of the
-whole run of aaeb22a), and the power of the logic is given under "Logic implementation".
+whole run of d5d5c5a), and the power of the logic is given under "Logic implementation".
 
 .. image:: column_transfer.png
 

@@ -6,7 +6,9 @@ runs, which simulate the whole column with the extracted array at one corner. CI
 bench at tt, where the model's row holds it within 1 mV of the transistors. `make
 model-records` runs it at every corner, then the model's transfer over 601 levels with each
 corner's parameters, and the logic bench over 10^5 triggers. The records below are from one
-`make model-records` on commit 823690a; failures are kept.
+`make model-records` on commit 823690a; failures are kept. The write selects were registered
+after it (3311a01), a change that keeps every output on its cycle, and the whole run of
+d5d5c5a gave the same model figures at tt.
 
 Model bench at each corner
 --------------------------
@@ -127,7 +129,7 @@ reads it one clock later; the INL is the largest distance from the best-fit line
      - 0.026
 
 On transistors the column bench reads an INL of 1.41 mV at tt and up to 2.48 mV at ss_cold
-(whole run of aaeb22a), and its reads scatter about the line by up to that much from one
+(whole run of d5d5c5a), and its reads scatter about the line by up to that much from one
 level to the next (column_transfer.png). The column bench writes levels up to 600 mV apart
 while it reads; the model's calibration writes each level from the one before, 50 mV away,
 and has no read crosstalk from the write bus. The model's transfer is therefore smoother than

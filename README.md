@@ -26,19 +26,16 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 
 ## Results
 
-"Whole run" is one `.ci/run` from a fresh clone of commit aaeb22a with an empty HOME: `signoff
-run signoff/kursa_array.toml`, then `signoff run signoff/kursa.toml`. It took 23.0 minutes with
-a user time of 168.1 core-minutes, and gave the same figures as the run of 94b9795, the first
-with the extracted array (doc/ci_budget.rst). In the source column, "extracted array" means
-the bench simulated kursa_array as extracted from its layout (Magic, capacitance only) with the
-other blocks as schematics with estimated wire loads and junction areas; "schematic" means a
-bench of blocks that stay schematics; "model" means the real-number model against a short
-transistor column with the extracted array. The model, logic and flow rows were added after
-that run and come from the runs named beside them; the model's runs of 823690a came before
-the write selects were registered in 3311a01, a change that keeps every output on its cycle
-(the logic bench and its gate-level run gave the same checks before and after it). The schematic figures of the whole run of
-commit a4ebb7d, before the layout, are given for comparison. doc/datasheet.rst gives every
-row's minimum, typical and maximum over the corners.
+"Whole run" is one `.ci/run` from a fresh clone of commit d5d5c5a with an empty HOME: `signoff
+run signoff/kursa_array.toml`, then `signoff run signoff/kursa.toml`. It took 21.8 minutes with
+a user time of 109.4 core-minutes, and every row that the runs of 94b9795 and aaeb22a also
+had gave the same figure (doc/ci_budget.rst has the host's speed). In the source column,
+"extracted array" means the bench simulated kursa_array as extracted from its layout (Magic,
+capacitance only) with the other blocks as schematics with estimated wire loads and junction
+areas; "schematic" means a bench of blocks that stay schematics; "model" means the real-number
+model against a short transistor column with the extracted array. The schematic figures of
+the whole run of commit a4ebb7d, before the layout, are given for comparison.
+doc/datasheet.rst gives every row's minimum, typical and maximum over the corners.
 
 | Row | Limit | tt | Worst corner | Schematic, a4ebb7d | Source | Status |
 |---|---|---|---|---|---|---|
@@ -60,11 +57,11 @@ row's minimum, typical and maximum over the corners.
 | Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | 0.986 | schematic | met |
 | Array: P-to-N difference of a cell's effective sampling capacitance | 0.02% | 0.0008% | 0.0008% (ff_hot) | | extracted array | met |
 | Array: DRC errors, LVS | 0, match | | | | layout | met |
-| Model against the transistor column, worst read | 1 mV | 0.48 mV | 0.48 mV (row at tt; 0.54 to 1.79 mV at the other corners, doc/model_records.rst) | | model, model bench of 823690a | met |
-| Column gain, from the model's block runs | 0.98 to 1.02 | 1.0038 | 0.9983 to 1.0050 over the corners (row at tt) | | extracted array, model bench of 823690a | met |
-| Logic bench around the model, failed checks | 0 | 0 of 173,875 | | | logic, Icarus, `signoff sim` of 3311a01 | met |
-| Unknown outputs after reset, 256 releases | 0 | 0 | | | logic, Icarus, `signoff sim` of 3311a01 | met |
-| Flow: worst setup slack, slow and fast, 5% derate | 0 ns | | 0.498 ns (the write selects against the drivers' window) | | routed logic, OpenSTA, `bash flow/run.sh` on the sources of 3311a01 | met |
+| Model against the transistor column, worst read | 1 mV | 0.48 mV | 0.48 mV (row at tt; 0.54 to 1.79 mV at the other corners in the model records of 823690a, doc/model_records.rst) | | model | met |
+| Column gain, from the model's block runs | 0.98 to 1.02 | 1.0038 | row at tt; 0.9983 to 1.0050 over the corners in the model records of 823690a | | extracted array, model's block runs | met |
+| Logic bench around the model, failed checks | 0 | 0 of 173,875 | | | logic, Icarus | met |
+| Unknown outputs after reset, 256 releases | 0 | 0 | | | logic, Icarus | met |
+| Flow: worst setup slack, slow and fast, 5% derate | 0 ns | | 0.498 ns (the write selects against the drivers' window) | | routed logic, OpenSTA | met |
 | Flow: worst hold slack | 0 ns | | 0.161 ns (fast) | | routed logic, OpenSTA | met |
 | Flow: routing DRC and antenna violations | 0 | | 0 | | routed logic | met |
 
