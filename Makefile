@@ -93,8 +93,7 @@ define plot_sim
 	  || grep -q "^row .*, missed" $(PLOT_RUNS)/$(2).log || { cat $(PLOT_RUNS)/$(2).log; false; }
 endef
 
-plots: plots-column plots-pedestal plots-settle
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+plots: deps plots-column plots-pedestal plots-settle
 	$(PYTHON) doc/plots.py $(PLOT_RUNS) doc
 
 plots-column: all

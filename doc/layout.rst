@@ -74,9 +74,9 @@ deck with no error (density and antenna rules are not run there), an LVS match o
 (340 MOS and 136 MIM units with the dummies, parallel units merged), Magic's capacitance
 extraction (2,828 capacitors, no wire resistance), the array row and the planted layout fault,
 in which the Via4 under the upper units' bottom plates is left out and LVS finds 68 of the
-MIM bottom plates on nets of their own. The first draft failed DRC only on the minimum area of isolated Metal2 and Metal3 via pads
-(0.144 um^2) and on a 0.11 um notch where a via pad stood out of a narrower track; pads and
-tracks are now 0.4 um wide.
+MIM bottom plates on nets of their own. The first draft failed DRC only on the minimum area
+of isolated Metal2 and Metal3 via pads (0.144 um^2) and on a 0.11 um notch where a via pad
+stood out of a narrower track; pads and tracks are now 0.4 um wide.
 
 The array row, ``array.pn_cap_diff_pct``, is the worst P-to-N difference of a cell's
 effective sampling capacitance over cells 0, 1, 15, 16, 30 and 31, from a write at 0.55 V and
