@@ -24,10 +24,11 @@ KURSA cell array alone: P-to-N match of the effective sampling capacitance
 * The supply net is not called VDD because ngspice turns a node named like a
 * parameter (vdd) into a floating '{vdd}' node on an instance line of about 100 nodes.
 VSUP VDDA 0 {vdd}
-VCMSS CMSS 0 0.3
+* VCMS, VRA and the summing nodes sit at kursa_bias's levels at ss_cold.
+VCMSS CMSS 0 0.36
 RCMS CMSS VCMS 100
 CCMS VCMS 0 10p
-VRAS RAS 0 0.45
+VRAS RAS 0 0.42
 RRA RAS VRA 100
 CRA VRA 0 10p
 
@@ -50,8 +51,8 @@ VSTEPN BUSN BUS PWL(0 0 {t_step} 0 {t_step + 1n} -0.15)
 * weights. Trapezoids over the saved points (meas integ) are not that integration, and
 * moved the capacitance by 1 fF with the step limit. The meters start from zero, since the
 * 1 TOhm shunt would hold them at tens of volts, where meas keeps too few digits.
-VSUMP SUMP 0 0.07
-VSUMN SUMN 0 0.07
+VSUMP SUMP 0 0.039
+VSUMN SUMN 0 0.039
 FQP QP 0 VSUMP 1
 FQN QN 0 VSUMN 1
 CQP QP 0 1p

@@ -19,11 +19,11 @@ XDAMP IAMP IAMP DAMP DAMP sg13_lv_pmos w=8u l=0.3u m=6 as=2.72p ad=2.72p ps=16.6
 IKICKP 0 VRA PULSE(0 150u 3u 0.1n 0.1n 0.9n 10u)
 IKICKN VRA 0 PULSE(0 150u 3.2u 0.1n 0.1n 0.9n 10u)
 
-XBIAS IREF IBUF IAMP VCMS VRA VSR VOCM VDD VSS kursa_bias
+XBIAS IREF IBUF IAMP VCMS VRA VSR VDD VSS kursa_bias
 
 .control
 set num_threads=1
-save v(vcms) v(vra) v(vsr) v(vocm) i(vsbuf) i(vsamp) i(vsup)
+save v(vcms) v(vra) v(vsr) i(vsbuf) i(vsamp) i(vsup)
 tran 0.5n 3.3u 0 0.5n
 let missing = 0
 
@@ -31,7 +31,6 @@ let missing = 0
 meas tran final_vcms avg v(vcms) from=2.8u to=2.9u
 meas tran final_vra avg v(vra) from=2.8u to=2.9u
 meas tran final_vsr avg v(vsr) from=2.8u to=2.9u
-meas tran final_vocm avg v(vocm) from=2.8u to=2.9u
 meas tran avg_vsbuf avg i(vsbuf) from=2.8u to=2.9u
 meas tran avg_vsamp avg i(vsamp) from=2.8u to=2.9u
 meas tran isup avg i(vsup) from=2.8u to=2.9u
@@ -43,7 +42,7 @@ let supply_ua = -isup*1e6
 * Ready is the last time before the kicks at which a level or current is outside its 1% band.
 let early = time lt 2.95u
 let ready = 1u
-foreach node vcms vra vsr vocm
+foreach node vcms vra vsr
   let band = 0.01*abs(final_$node)
   let last = vecmax(time*early*(abs(v($node) - final_$node) gt band))
   if last > ready
@@ -93,7 +92,6 @@ if missing = 0
   echo "vcms_v = $&final_vcms"
   echo "vra_v = $&final_vra"
   echo "vsr_v = $&final_vsr"
-  echo "vocm_v = $&final_vocm"
   echo "ibuf_ua = $&ibuf_ua"
   echo "iamp_ua = $&iamp_ua"
   echo "supply_ua = $&supply_ua"

@@ -4,9 +4,10 @@ KURSA write buffer settling into one cell per side
 * A 20 mV supply step with a 1 ns edge at 265 ns, once every cell is settled
 VSUP VDD 0 PWL(0 {vdd} 265n {vdd} 266n {vdd + 0.02})
 VSS VSS 0 0
-VCMS VCMS 0 0.3
-VRA VRA 0 0.45
-VSR VSR 0 0.05
+* Levels are kursa_bias's at ss_cold.
+VCMS VCMS 0 0.36
+VRA VRA 0 0.42
+VSR VSR 0 0.039
 VIDLE IDLE 0 0.6
 IB IB 0 10u
 
@@ -34,8 +35,8 @@ VBP2 BP2 0 PWL(0 0 33.9n 0 34.1n {vdd} 55.1n {vdd} 55.3n 0)
 .subckt bench_cell BUS WR WRN BP RD VCMS VRA VSR PLATEA PLATEB VSS
 XMW BUS WRN PLATEA BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMD PLATEA WR PLATEA PLATEA sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMB PLATEB BP VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRA PLATEA RD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB PLATEB BP VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRA PLATEA RD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMRB PLATEB RD VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC PLATEB PLATEA cap_cmim w=16.27u l=16.27u
 * estimated plate parasitics, 40 fF and 10 fF

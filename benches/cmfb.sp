@@ -15,10 +15,10 @@ RRST RSTS RST 50
 RRSTB RSTBS RSTB 50
 
 * LEVELS
-XBIAS IREF VDD IBAMP VCMS VRA VSR VOCM VDD VSS kursa_bias
+XBIAS IREF VDD IBAMP VCMS VRA VSR VDD VSS kursa_bias
 
 * AMPLIFIER AND CMFB
-Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB IBAMP VSR VDD VSS kursa_amp
+Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB VOCM IBAMP VSR VDD VSS kursa_amp
 Xcmfb OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS kursa_cmfb
 
 * READ CELLS

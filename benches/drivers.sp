@@ -9,9 +9,10 @@ VCLK CLKSRC 0 PULSE(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 RCLK CLKSRC CLK 50
 
 * ARRAY SIDE LEVELS
-VCMS VCMS 0 0.3
-VRA VRA 0 0.45
-VSR VSR 0 0.05
+* kursa_bias's levels at ss_cold
+VCMS VCMS 0 0.36
+VRA VRA 0 0.42
+VSR VSR 0 0.039
 VBUS BUS 0 0.7
 VLOGIC LOGIC1 0 {vdd}
 
@@ -176,28 +177,28 @@ XCWBP0 BP0 VSS cap_cmim w=4.42u l=4.42u
 XCWWRN0 WRN0 VSS cap_cmim w=4.42u l=4.42u
 XCWWR0 WR0 VSS cap_cmim w=4.42u l=4.42u
 XCWRD0 RD0 VSS cap_cmim w=4.42u l=4.42u
-XLB1A VCMS BP1 VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLB1B VCMS BP1 VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB1A VCMS BP1 VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLB1B VCMS BP1 VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLW1A BUS WRN1 BUS BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XLW1B BUS WRN1 BUS BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XLD1A BUS WR1 BUS BUS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XLD1B BUS WR1 BUS BUS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLRA1A VRA RD1 VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRA1B VRA RD1 VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLRA1A VRA RD1 VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XLRA1B VRA RD1 VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XLRB1A VSR RD1 VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLRB1B VSR RD1 VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCWBP1 BP1 VSS cap_cmim w=4.42u l=4.42u
 XCWWRN1 WRN1 VSS cap_cmim w=4.42u l=4.42u
 XCWWR1 WR1 VSS cap_cmim w=4.42u l=4.42u
 XCWRD1 RD1 VSS cap_cmim w=4.42u l=4.42u
-XLB2A VCMS BP2 VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLB2B VCMS BP2 VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB2A VCMS BP2 VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLB2B VCMS BP2 VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLW2A BUS WRN2 BUS BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XLW2B BUS WRN2 BUS BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XLD2A BUS WR2 BUS BUS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XLD2B BUS WR2 BUS BUS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLRA2A VRA RD2 VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRA2B VRA RD2 VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLRA2A VRA RD2 VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XLRA2B VRA RD2 VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XLRB2A VSR RD2 VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLRB2B VSR RD2 VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCWBP2 BP2 VSS cap_cmim w=4.42u l=4.42u
@@ -212,14 +213,14 @@ XCWBP4 BP4 VSS cap_cmim w=4.42u l=4.42u
 XCWWRN4 WRN4 VSS cap_cmim w=4.42u l=4.42u
 XCWWR4 WR4 VSS cap_cmim w=4.42u l=4.42u
 XCWRD4 RD4 VSS cap_cmim w=4.42u l=4.42u
-XLB5A VCMS BP5 VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLB5B VCMS BP5 VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLB5A VCMS BP5 VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLB5B VCMS BP5 VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLW5A BUS WRN5 BUS BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XLW5B BUS WRN5 BUS BUS sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XLD5A BUS WR5 BUS BUS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XLD5B BUS WR5 BUS BUS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLRA5A VRA RD5 VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRA5B VRA RD5 VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLRA5A VRA RD5 VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XLRA5B VRA RD5 VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XLRB5A VSR RD5 VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLRB5B VSR RD5 VSR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCWBP5 BP5 VSS cap_cmim w=4.42u l=4.42u

@@ -10,18 +10,18 @@ VRSTB RSTB 0 {vdd}
 
 * LEVELS
 * The buffer's current output is tied to VDD, where the buffer's bias diode would hold it.
-XBIAS IREF VDD IBAMP VCMS VRA VSR VOCM VDD VSS kursa_bias
+XBIAS IREF VDD IBAMP VCMS VRA VSR VDD VSS kursa_bias
 
 * AMPLIFIER IN TRANSFER
-Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB IBAMP VSR VDD VSS kursa_amp
+Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB VOCM IBAMP VSR VDD VSS kursa_amp
 Xcmfb OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS kursa_cmfb
 
 * READ CELLS
 XRBP SUMP VDD PLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAP PLATEAP VDD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRAP PLATEAP VDD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCP PLATEBP PLATEAP cap_cmim w=16.27u l=16.27u
 XRBN SUMN VDD PLATEBN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAN PLATEAN VDD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRAN PLATEAN VDD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCN PLATEBN PLATEAN cap_cmim w=16.27u l=16.27u
 
 * BUS AND NEXT STAGE
@@ -84,7 +84,9 @@ foreach level 0.3 -0.3
     end
     alter VDRIVE dc = $&drive
   end
-  op
+  * A lone operating point from scratch failed to converge at tt with the regulated folding
+  * nodes; a one-point sweep at the found drive starts from the sweeps' solution.
+  dc VDRIVE $&drive $&drive 1m
   let output_dm = v(outp) - v(outn)
   let output_cm = (v(outp) + v(outn))/2 - v(vocm)
   if ( abs(output_dm - $level) > 1m or abs(output_cm) > 1m )

@@ -10,10 +10,10 @@ VRSTB RSTB 0 {vdd}
 
 * LEVELS
 * One kursa_bias feeds both copies of the amplifier, each from its own current output.
-XBIAS IREF IB2 IB VCMS VRA VSR VOCM VDD VSS kursa_bias
+XBIAS IREF IB2 IB VCMS VRA VSR VDD VSS kursa_bias
 
 * AMPLIFIER BROKEN AT THE OTA OUTPUT
-Xota SUMP SUMN OTAP OTAN CMCO VCMB IB VDD VSS kursa_ota
+Xota SUMP SUMN OTAP OTAN CMCO VCMB VOCM IB VDD VSS kursa_ota
 Xfeedback SUMP SUMN OUTP OUTN RST RSTB VSR VDD VSS kursa_amp_feedback
 VPROBEP OUTP OTAP dc 0 ac 0
 VPROBEN OUTN OTAN dc 0 ac 0
@@ -27,37 +27,37 @@ IPROBEC 0 CMCO dc 0 ac 0
 
 * READ CELLS
 XRBP SUMP VDD PLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAP PLATEAP VDD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRAP PLATEAP VDD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCP PLATEBP PLATEAP cap_cmim w=16.27u l=16.27u
 XRBN SUMN VDD PLATEBN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAN PLATEAN VDD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRAN PLATEAN VDD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCN PLATEBN PLATEAN cap_cmim w=16.27u l=16.27u
 
 * BUS AND NEXT STAGE
-* The array's own estimate of the summing bus: 150 fF of wire and the other 31 cells'
+* The summing bus: 106 fF of wire, as extracted from the drawn array, and the other 31 cells'
 * read switches, off, with their plates B near VCMS
-CBUSP SUMP VSS 150f
-CBUSN SUMN VSS 150f
+CBUSP SUMP VSS 106f
+CBUSN SUMN VSS 106f
 XIDLEP SUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XIDLEN SUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XNEXTP OUTP VSS cap_cmim w=25.77u l=25.77u
 XNEXTN OUTN VSS cap_cmim w=25.77u l=25.77u
 
 * CLOSED-LOOP COPY
-Xamp CSUMP CSUMN COUTP COUTN RST RSTB CCMC VCMB2 IB2 VSR VDD VSS kursa_amp
-Xcmfb2 COUTP COUTN CCMC VOCM VCMB2 RST RSTB VDD VSS kursa_cmfb
+Xamp CSUMP CSUMN COUTP COUTN RST RSTB CCMC VCMB2 VOCM2 IB2 VSR VDD VSS kursa_amp
+Xcmfb2 COUTP COUTN CCMC VOCM2 VCMB2 RST RSTB VDD VSS kursa_cmfb
 VRAP VRAPS VRA dc 0 ac 0.5
 VRAN VRANS VRA dc 0 ac 0.5 180
 RRAP VRAPS VRAP2 100
 RRAN VRANS VRAN2 100
 XCRBP CSUMP VDD CPLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCRAP CPLATEAP VDD VRAP2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCRAP CPLATEAP VDD VRAP2 VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCCP CPLATEBP CPLATEAP cap_cmim w=16.27u l=16.27u
 XCRBN CSUMN VDD CPLATEBN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCRAN CPLATEAN VDD VRAN2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCRAN CPLATEAN VDD VRAN2 VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCCN CPLATEBN CPLATEAN cap_cmim w=16.27u l=16.27u
-CCBUSP CSUMP VSS 150f
-CCBUSN CSUMN VSS 150f
+CCBUSP CSUMP VSS 106f
+CCBUSN CSUMN VSS 106f
 XCIDLEP CSUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XCIDLEN CSUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XCNEXTP COUTP VSS cap_cmim w=25.77u l=25.77u

@@ -76,13 +76,14 @@ def strobe_values(times, signal, strobe, level):
 COMMON_MODE_LIMIT = 5e-3     # V, output common mode from VOCM at a read
 
 
-def check_reads(table, strobes, threshold, name):
+def check_reads(table, strobes, threshold, name, beyond=()):
     """Reject a record in which a read's output common mode lies more than 5 mV from VOCM, or in
-    which RD closed other than once before a read's strobe."""
+    which RD closed other than once before a read's strobe. Reads listed in beyond are of inputs
+    past full scale, whose common mode is not held, and only their RD count is checked."""
     times = table["time"]
     for index, when in enumerate(strobes):
         offset = value_at(times, table["vcm"], when) - value_at(times, table["vocm"], when)
-        if abs(offset) > COMMON_MODE_LIMIT:
+        if index not in beyond and abs(offset) > COMMON_MODE_LIMIT:
             raise BadInput(f"{name}: read {index} at {1e9 * when:.1f} ns has its output common mode "
                            f"{1000 * offset:+.1f} mV from VOCM")
     closes = crossings(times, table["rdany"], threshold, falling=False)
@@ -209,15 +210,15 @@ def column(folder, expected_path, tolerance_mv=15.0):
             "bp_to_next_ns": 1e9 * min(to_bp + to_wr)}
 
 
-def strobe_reads(folder, name, count=None, logic=True):
+def strobe_reads(folder, name, count=None, logic=True, beyond=()):
     """Reads (mV) at the strobe's falling edges; with the logic running, also their cells and
-    the logic's error pulses."""
+    the logic's error pulses. Reads listed in beyond skip the common-mode check."""
     names = ["time", "vout", "vcm", "vocm", "rdany", "smp"] + (["raddr", "err"] if logic else [])
     table = read_table(Path(folder) / name, names)
     times, threshold = table["time"], max(table["smp"]) / 2
     if threshold <= 0:
         raise BadInput(f"{name}: the strobe never rose")
-    check_reads(table, crossings(times, table["smp"], threshold), threshold, name)
+    check_reads(table, crossings(times, table["smp"], threshold), threshold, name, beyond)
     reads = [1000 * v for v in strobe_values(times, table["vout"], table["smp"], threshold)]
     cells, errors = [], 0
     if logic:
@@ -296,6 +297,49 @@ def settle(folder, at=20e-9, transfer=200e-9):
             "vra_kick_mv": max(kicks)}
 
 
+CASCODES = ["xnc1", "xnc2", "xnk1", "xnk2"]     # folding sources and NMOS cascodes, Vds - Vdsat
+
+
+def span(times, values, start, stop):
+    found = [v for t, v in zip(times, values) if start <= t <= stop]
+    if not found:
+        raise BadInput(f"no point between {start} and {stop}")
+    return found
+
+
+def settle_transfer(folder, at=20e-9, transfer=200e-9, lead=0.5e-9):
+    """The summing nodes' common-mode step and peak over the first 20 ns of the full-scale
+    transfers on rd0 and rd1, and the least cascode margin while their RD is closed."""
+    names = ["time", "smp", "rd0", "rd1", "sumcm"] + CASCODES
+    table = read_table(Path(folder) / "settle.dat", names)
+    times = table["time"]
+    threshold = max(table["smp"]) / 2
+    if threshold <= 0:
+        raise BadInput("settle: the strobe never rose")
+
+    steps, peaks, margins = [], [], []
+    for line in ("rd0", "rd1"):
+        starts = crossings(times, table[line], threshold, falling=False)
+        if len(starts) != 1:
+            raise BadInput(f"settle: {line} closed {len(starts)} times, not once")
+        start = starts[0]
+        opens = [t for t in crossings(times, table[line], threshold) if t > start]
+        if not opens or opens[0] < start + transfer - 5e-9:
+            raise BadInput(f"settle: the transfer on {line} ended before {1e9 * transfer:.0f} ns")
+
+        # common mode against its level just before RD closes
+        rest = value_at(times, table["sumcm"], start - lead)
+        steps.append(1000 * (value_at(times, table["sumcm"], start + at) - rest))
+        peaks.append(1000 * max((v - rest for v in span(times, table["sumcm"], start, start + at)), key=abs))
+        margins.append(1000 * min(min(span(times, table[name], start, opens[0])) for name in CASCODES))
+    return {"transfer_cm_step_mv": max(steps, key=abs), "transfer_cm_peak_mv": max(peaks, key=abs),
+            "cascode_margin_mv": min(margins)}
+
+
+def settle_bench(folder):
+    return {**settle(folder), **settle_transfer(folder)}
+
+
 def droop(folder):
     """The first read is the short hold, the last the long one; the reads between are of other
     cells during the hold."""
@@ -346,7 +390,33 @@ def startup(folder, band=0.01, window=50e-9):
     return {"ready_us": 1e6 * (last_out - ramp)}
 
 
-BENCHES = {"pedestal": pedestal, "ripple": ripple, "settle": settle, "droop": droop, "startup": startup}
+FULL_SCALE = 0.3             # V differential
+
+
+def overrange(folder, reads=4):
+    """A 3-cell read of a pulse beyond full scale, then an in-range read, against the same
+    record without the pulse. Each record must have driven the input as named."""
+    records = {}
+    for name, beyond in (("overrange.dat", True), ("reference.dat", False)):
+        table = read_table(Path(folder) / name, ["vinp", "vinn"])
+        peak = max((p - n for p, n in zip(table["vinp"], table["vinn"])), key=abs)
+        if (abs(peak) > FULL_SCALE) != beyond:
+            raise BadInput(f"{name}: the input peaks at {1000 * peak:.0f} mV, "
+                           f"{'within' if beyond else 'beyond'} full scale")
+        low = min(table["vinp"] + table["vinn"])
+        if low < -1e-6:
+            raise BadInput(f"{name}: an input side falls to {1000 * low:.0f} mV")
+        # the reads of the pulse itself are past full scale, where the common mode is not held
+        records[name], _, _ = strobe_reads(folder, name, reads, logic=False,
+                                           beyond=range(reads - 1) if beyond else ())
+    pulse, clean = records["overrange.dat"], records["reference.dat"]
+    figures = {f"overrange_read{index}_mv": value for index, value in enumerate(pulse[:-1], start=1)}
+    figures.update({"next_read_mv": clean[-1], "next_read_error_mv": abs(pulse[-1] - clean[-1])})
+    return figures
+
+
+BENCHES = {"pedestal": pedestal, "ripple": ripple, "settle": settle_bench, "droop": droop, "startup": startup,
+           "overrange": overrange}
 
 
 def main(argv):

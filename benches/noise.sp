@@ -9,10 +9,10 @@ VRST RST 0 0
 VRSTB RSTB 0 {vdd}
 
 * LEVELS
-XBIAS IREF IBB IB VCMS VRA VSR VOCM VDD VSS kursa_bias
+XBIAS IREF IBB IB VCMS VRA VSR VDD VSS kursa_bias
 
 * AMPLIFIER IN TRANSFER
-Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB IB VSR VDD VSS kursa_amp
+Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB VOCM IB VSR VDD VSS kursa_amp
 Xcmfb OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS kursa_cmfb
 
 * READ CELLS
@@ -21,17 +21,17 @@ VRAN VRANS VRA dc 0 ac 0.5 180
 RRAP VRAPS VRAP 100 noisy=0
 RRAN VRANS VRAN 100 noisy=0
 XRBP SUMP VDD PLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAP PLATEAP VDD VRAP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRAP PLATEAP VDD VRAP VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCP PLATEBP PLATEAP cap_cmim w=16.27u l=16.27u
 XRBN SUMN VDD PLATEBN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAN PLATEAN VDD VRAN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRAN PLATEAN VDD VRAN VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XCN PLATEBN PLATEAN cap_cmim w=16.27u l=16.27u
 
 * BUS AND NEXT STAGE
-* The array's own estimate of the summing bus: 150 fF of wire and the other 31 cells'
+* The summing bus: 106 fF of wire, as extracted from the drawn array, and the other 31 cells'
 * read switches, off, with their plates B near VCMS
-CBUSP SUMP VSS 150f
-CBUSN SUMN VSS 150f
+CBUSP SUMP VSS 106f
+CBUSN SUMN VSS 106f
 XIDLEP SUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XIDLEN SUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
 XNEXTP OUTP VSS cap_cmim w=25.77u l=25.77u
@@ -47,10 +47,10 @@ RINN VINNS INN 100 noisy=0
 Xbuffer INP INN WBP WBN IBB VDD VSS kursa_buffer
 XWP WBP VSS WAP WBP sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XWCP WAP WBBP cap_cmim w=16.27u l=16.27u
-XBP WBBP VDD VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBP WBBP VDD VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XWN WBN VSS WAN WBN sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XWCN WAN WBBN cap_cmim w=16.27u l=16.27u
-XBN WBBN VDD VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBN WBBN VDD VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * THERMOMETER
 * The noise of a plain 1 MOhm resistor gives the bench temperature for the kT/C terms.
@@ -128,10 +128,10 @@ set closed_gain = "$&closed_gain"
 set follower_gain = "$&follower_gain"
 
 * SUMMING NODE AT RESET
-* Bus wire 150 fF, amplifier wire 10 fF, the idle read switches' drain junctions and gate
+* Bus wire 106 fF, amplifier wire 10 fF, the idle read switches' drain junctions and gate
 * overlaps, and the input device's gate
 let idle_cap = @n.xidlep.nsg13_lv_nmos[cjd] + @n.xidlep.nsg13_lv_nmos[cgdol]
-let summing_cap = 160f + idle_cap + @n.xamp.xota.xp1.nsg13_lv_pmos[cgg]
+let summing_cap = 116f + idle_cap + @n.xamp.xota.xp1.nsg13_lv_pmos[cgg]
 set summing_cap = "$&summing_cap"
 
 * AMPLIFIER AND READ SWITCHES

@@ -138,8 +138,10 @@ Folding sources in triode at ff_hot
    to 60 dB there. The folding sources were widened for a Vdsat of 0.17 V.
 
 Boost stage noise
-   The boost stage added noise above 100 MHz and raised the amplifier's term at tt from
-   227 to 317 uV. Its current was doubled and each boost output got 200 fF, which gives 231 uV.
+   The first cut's one-transistor boost stage added noise above 100 MHz and raised the
+   amplifier's term at tt from 227 to 317 uV. Its current was doubled and each boost output
+   got 200 fF, which gave 231 uV. The regulated boost stages of the present amplifier are
+   described under "Folding nodes held at the folding sources' Vdsat".
 
 Overshoot on a full-scale transfer
    After the folding sources were widened, the load bias was not rescaled, so the cascode
@@ -160,6 +162,94 @@ Slow CMFB cold start
    With 40 fF of refresh against 80 fF of sense capacitance the switched-capacitor loop
    corrected only a third of the error per refresh and needed about 550 ns to reach 1%. The
    refresh capacitors are now 160 fF, which gives 250 ns at tt.
+
+Folding nodes held at the folding sources' Vdsat
+   The boost device's Vgs set the folding nodes at 0.336 V at ss_cold and 0.205 V at ff_hot,
+   while the folding sources' Vdsat runs the other way (0.12 V cold, 0.17 V hot). Each
+   folding node is now regulated to FREF, the drain of a triode device (XFB) under a diode
+   (XFT) on one gate at six times the folding density. In a sweep of the stack on its own
+   FREF sat 25 to 37 mV over the folding sources' Vdsat at every corner with XFT m=6; in the
+   amplifier the boost stages sit about 10 mV under FREF, so XFT is m=9. The folding nodes
+   now sit at 0.16 to 0.21 V, 32 to 43 mV over the folding sources' Vdsat, and the headroom
+   bench reads 32.0 mV at sf_cold, 32.5 mV at fs_hot and 30.5 mV at the crossing ff, 1.08 V,
+   85 C. The Vdsat sum of load, PMOS cascode, NMOS cascode and folding source is 0.636 V at
+   fs_hot and 0.643 V at ff, 1.08 V, 85 C, against the 0.63 V aimed at: PMOS cascodes of 32
+   fingers and NMOS cascodes of 9 took off 11 and 4 mV, and more width gave less. The 30 mV
+   margins hold there all the same, because the loads' Vds from XPVC came down from about
+   60 to 36 mV over their Vdsat.
+
+   Attempts of the regulated amplifier, with the noise bench at ff_hot and the settle bench
+   (schematic amplifier, extracted array):
+
+   - Boost stage a PMOS follower into an NMOS pair with a PMOS mirror: headroom met after
+     FREF and VOCM were trimmed, noise 452 uV (the amplifier's term 361 uV, 258 uV of it from
+     the boost stages), DC gain 59 to 62 dB. Rejected for noise.
+   - Boost stage one common-source PMOS with an NMOS sink a side, on a source shared by both
+     sides (two units of 5 uA a side): noise 399 uV with the 150 fF bus estimate.
+   - Four units a side and 400 fF on each boost output: noise 381 uV (150 fF bus) and
+     371 uV with the extracted bus's 106 fF. With the new read switches the settle bench read
+     0.004% at ss_cold but 0.206% at fs_hot, where the slowed boost loops left a 4.5 ns tail
+     after a 0.65% overshoot. Rejected for settling.
+   - Eight units a side and 100 fF (kept): noise 376 uV at ff_hot and 365 uV at fs_hot,
+     settling 0.018% at fs_hot. An input pair 0.18 um long instead of 0.13 um read 381 uV,
+     its gate capacitance adding to the summing node.
+
+   The amplifier's term stays 257 to 264 uV at ff_hot, most of it from the input pair
+   (121 uV a device, about equal parts thermal and flicker noise), the folding sources (88 uV)
+   and the loads (67 uV), so the 360 uV asked for at every corner is not reached.
+
+Boost source held by a follower
+   A PMOS follower on FREF first held the boost stages' shared source. It carried the
+   current that the three stages left over, so its density and the sinks' differed, and the
+   folding nodes sat 30 to 50 mV under FREF. XBQ is now a stage of its own with its gate on
+   FREF and its drain on the sinks' diode, and the folding nodes sit about 10 mV under FREF
+   at every corner.
+
+Folding nodes high after a supply ramp
+   The startup bench found the column at ss_cold with FOLDR and the folding nodes near VDD
+   0.5 us after the ramp. The boost PMOS is then off, its output at ground and XNKR off,
+   and VCMB too low to start the loads, a stable state. A diode on each folding node could
+   not sink the input pair's 180 uA. XNST, a long NMOS from VDD to VCMB with its gate on
+   FOLDR, lifts VCMB until the replica's loop takes over, and sits 0.2 V under its threshold
+   in operation. The column now wakes within 1.06 us of the ramp's end at ss_cold.
+
+VOCM from the output stack
+   VOCM is the average of two followers, on the replica's VCNR and on VCP, which copy the
+   lower and upper ends of the cascodes' output range. The upper end moves with VDD, so a
+   supply step moves the range's centre by half of it. A filter of 250 ns (two 100 kOhm
+   rppd resistors and 5 pF) holds a 20 mV step to under 1 mV over a clock. It also slows the
+   start: the output common mode follows VOCM to 1% only about 1 us after the ramp, so the
+   startup record now ends 1.5 us after the ramp instead of 0.5 us. The tracking follower
+   that made VOCM in kursa_bias is gone.
+
+Common-mode loop through the shared boost source
+   With the boost stages on one source node, a common-mode swing of the folding nodes moves
+   that node and takes most of the boost away for the common mode. The common-mode loop kept
+   51 deg at ss_cold (59 deg before), and in the settle bench the output common mode rang
+   with a 12 ns period after a full-scale transfer and sat 6.1 mV off VOCM at the strobe.
+   1 pF on BOOSTS gave 65 deg, but then an overdriven read left BOOSTS low long enough to
+   move the next read's common mode 7 to 9 mV (see "An overdriven read moves the next
+   read's common mode"). XBQ of eight units and 500 fF keep 55 to 62 deg at every corner.
+
+Boost loops too slow for the read
+   See the third attempt under "Folding nodes held at the folding sources' Vdsat": 400 fF on
+   each boost output cut 12 uV of noise at ff_hot, but slowed the boost loops into the
+   read (0.206% at fs_hot). The outputs now carry 100 fF.
+
+An overdriven read moves the next read's common mode
+   The overrange bench reads a pulse at twice full scale in a 3-cell read, then an in-range
+   sample. The next read's differential value stays within 0.25 mV of the same read without
+   the pulse at every corner, but its common mode first sat 6 to 9 mV from VOCM at tt,
+   ss_cold and sf_cold, so the measurement rejected it. Both folding nodes dip to 0.07 to
+   0.11 V while the outputs clip, every boost stage draws more from BOOSTS, and the folding
+   nodes stay about 9 mV low into the reset that follows. Attempts, each with the next read's
+   common mode at tt:
+
+   - Sense capacitors of 40 fF instead of 80 fF: +6.2 mV, no change.
+   - The replica's input devices on VSR instead of the summing nodes: +6.4 mV, no change.
+   - 200 fF on BOOSTS: +3.0 mV, but the common-mode loop's 51 deg at ss_cold.
+   - 500 fF on BOOSTS: +6.3 mV. With XBQ four units: -3.7 mV, but +8.6 mV at ss_cold.
+   - XBQ eight units (kept): every corner accepted, the next read within 0.24 mV.
 
 Corners and mismatch
 --------------------
@@ -276,7 +366,7 @@ BP to WR shrank when the read gate left ND12
    With the read gate's input gone, ND12 was lighter and BP to WR at ff_hot fell from 0.809
    to 0.773 ns. XS1 grew from 10.8 to 11.1 um, which gives 0.807 ns.
 
-Cascode headroom at the slow and low-supply corners (open)
+Cascode headroom at the slow and low-supply corners
    The row cascode_headroom asks every cascode stack to keep 30 mV over Vdsat at full-scale
    output. The folding node sits at the Vgs of the boost device XNA (0.205 V at ff_hot, 0.336 V
    at ss_cold), while the folding sources' Vdsat moves the other way (0.17 V hot, 0.12 V cold),
@@ -292,8 +382,9 @@ Cascode headroom at the slow and low-supply corners (open)
    - XNA m=2: 17.9 mV (ss_cold) but -11.3 mV at ff_hot, with the folding sources in triode.
    - XNA 12 um: 0.05 mV (ss_cold), 11.7 mV (ff_hot).
 
-   The fix that remains is a folding node regulated to a reference near 0.21 V, with a
-   common-gate boost and a replica reference, and lower load Vdsat at fs_hot.
+   The fix that remained was a folding node regulated to a reference that tracks the folding
+   sources' Vdsat. With it the headroom bench reads 32.0 mV at sf_cold and 32.5 mV at fs_hot
+   (see "Folding nodes held at the folding sources' Vdsat").
 
 Ripple read error from the output common mode at ss_cold
    At ss_cold the transfer and strobe phases of the ripple bench read up to 7.8 mV off, while
@@ -336,7 +427,7 @@ Noise bench on a 300 fF summing bus
    capacitance for the reset kT/C term is read from the devices (240 fF in all). The
    estimate at ff_hot fell from 401.7 to 386.8 uV.
 
-Read settling at ss_cold (open)
+Read settling at ss_cold
    A full-scale read at ss_cold settles slowest, because the low output leaves the NMOS
    cascodes without headroom (see the cascode headroom entry). Recorded attempts, each as the
    settle bench's error 20 ns after RD closes (limit 0.2%):
@@ -351,6 +442,144 @@ Read settling at ss_cold (open)
      plate B 17 fF against 2 fF). Single settle runs at ss_cold read 0.400% with VSS shields
      that added 16 fF to each plate A, and 0.192% on the schematic array without any wire
      load.
+
+Read settling tail at ss_cold set by MRA (extracted array)
+   The settle bench now also prints the summing nodes' common-mode step 20 ns after RD
+   closes (transfer_cm_step_mv), its largest excursion within those 20 ns
+   (transfer_cm_peak_mv) and the least Vds - Vdsat of XNC1, XNC2, XNK1 and XNK2 while RD is
+   closed in the full-scale reads (cascode_margin_mv). The margins come from PSP's
+   operating-point values, which ngspice 45 saves in a transient like node voltages. Single
+   runs of the bench on the extracted array gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold
+        - tt
+      * - error_pct
+        - 0.326
+        - 0.024
+      * - strobe_error_pct
+        - 0.206
+        - 0.005
+      * - vra_kick_mv
+        - 1.97
+        - 1.49
+      * - transfer_cm_step_mv
+        - -5.0
+        - +5.7
+      * - transfer_cm_peak_mv
+        - +23.6
+        - +21.4
+      * - cascode_margin_mv
+        - -12.7
+        - +48.3
+
+   We saved the amplifier's internal nodes, the read cells' plates and the read switches'
+   currents in a copy of the deck. At ss_cold the differential error falls with 3.1 ns from
+   12 to 20 ns after RD closes and 3.6 ns from 20 to 35 ns (2.3 and 2.4 ns at tt). The
+   summing nodes' differential voltage follows with 3.3 and 3.7 ns. The other candidates,
+   fitted from 12 to 20 ns on the first full-scale read, with what is left at 20 ns:
+
+   - summing-node common mode 3.9 ns (0.35 mV), output common mode 3.7 ns (0.75 mV), CMC
+     4.4 ns (0.16 mV), VRA 3.8 ns (0.15 mV)
+   - folding node FN 1.8 ns (0.08 mV), boost outputs VCN1 2.4 ns (0.31 mV) and VCN2 4.9 ns
+     (0.92 mV)
+   - XNK2, on the low output, leaves saturation 11.5 ns after RD closes and ends 12.3 mV
+     below Vdsat
+
+   The read switches differ most between the corners. From their currents and voltages in
+   the records MRA has 3.37 kOhm at ss_cold against 0.57 kOhm at tt, and MRB 0.47 against
+   0.37 kOhm. With VRA at 0.467 V and RD at 1.08 V, the MRA of the plate A written high
+   starts in saturation at 14.8 uA, so that plate needs 8 ns to come within 17 mV of VRA.
+   The switch resistance is in the feedback network, where it adds a pole-zero doublet below
+   the loop's crossover that the phase margin there does not reveal. A linear half-circuit
+   model (transconductance for the loop bench's 100 MHz crossover, 400 fF cell and Cf,
+   240 fF on the summing node, 1.1 pF load) puts the slow closed-loop pole at 1.6 ns without
+   the switches and at 2.6 ns with 3.84 kOhm in the cell branch.
+
+   Three runs at ss_cold in copies of the deck, with the first full-scale read's tail:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Error at 20 ns
+        - Tail, 12 to 20 ns
+        - Remarks
+      * - None
+        - 0.326%
+        - 3.1 ns
+        - XNK2 at -12.3 mV
+      * - VOCM 30 mV higher at the CMFB
+        - 0.318%
+        - 3.0 ns
+        - XNK2 keeps 18 mV throughout
+      * - MRA and MRB of both read cells at twice the width
+        - 0.042%
+        - 2.0 ns
+        - 2.1% overshoot at 10 ns
+      * - MRA of both read cells at twice the width
+        - 0.042%
+        - 2.1 ns
+        - 2.0% overshoot, cascode margin -16.2 mV
+
+   The tail at ss_cold is set by MRA's on-resistance. The NMOS cascode in triode is not the
+   cause, because taking it out of triode left the error where it was. Nor is the
+   common-mode charge with the CMFB: with MRA doubled the error fell eightfold while the
+   common-mode step stayed at -5.1 mV and its peak and the VRA kick grew (26.7 and 2.7 mV).
+   The boost loops follow the transfer rather than set it: with MRA doubled, VCN1 and VCN2
+   swung further (-113 and +10 mV) and were within 0.11 mV of their final levels at 20 ns.
+   MRB adds little. For the fix this means:
+
+   - MRA needs about half its present resistance at ss_cold. 8 um at the present VRA gave
+     1.68 kOhm and 0.042%, and a lower VRA gives the same width more gate drive.
+   - A faster transfer makes the OTA slew. With MRA at 8 um, XNK1's current fell to 0.3 uA
+     4 ns after RD closed and the output common mode sat 22 mV high at 8 ns, hence the
+     overshoot. The design review (Review of the corner runs, D1) recorded 1.86% with MRA
+     three times wider, which we did not repeat. The width must be chosen with the settle
+     bench at every corner, with the overshoot in view.
+   - A regulated folding node is still needed for the cascode_headroom row, but it will not
+     shorten the read's tail.
+
+Read switches sized at the cell's own levels
+   VRA and VCMS are now chosen at ss_cold first (0.42 and 0.36 V there), and VSR comes from
+   a replica of the write bus's follower, so the cell's write and read common modes
+   (VA_CM - VCMS and VRA - VSR) stay within 8.1 mV of each other at every corner (27 mV at
+   ss_cold and -42 mV at ff_hot before). MRA is 7 um and MB 4 um, which gives
+   R_MRA + R_MRB 1.39 kOhm and R_MB 0.92 kOhm at ss_cold (cellcm bench). With the first
+   cut's amplifier the faster read was worse, 1.34% at ss_cold, as the transfer slewed and
+   the output common mode swung 38 mV; with 4 and 5.5 um MRA it read 0.09% and 0.59%. With
+   the regulated amplifier the same switches settle to 0.12% at ss_cold and 0.03% or better
+   elsewhere. MB's wider channel raises its share of the pedestal budget from 0.06 to about
+   0.085 mV, while the smaller common-mode step takes the capacitor-mismatch term from 0.09 mV
+   to about 4 uV. The pedestal bench reads 0.09 to 0.22 mV over the corners.
+
+VSR recovering slowly from the reset's charge
+   The first write-bus replica drove VSR through an NMOS follower into about 4 kOhm and
+   5.4 pF. The reset's charge every 50 ns then took 20 ns to settle, with 20% overshoot. VSR
+   is again the flipped follower of the level followers, with its gate driven by the
+   replica's loop, and the loop senses a half-size copy of that output stage on the same
+   gate, so the reset's charge stays out of it. Sensing VSR itself held it 0.4 mV off for
+   30 ns after each kick.
+
+Read common mode centred by the replica
+   With the regulated amplifier the read common mode at tt sat 1.7 mV under VOCM with the
+   replica's folding source 2.7% narrower than four thirteenths of the core's, and -3.5 mV
+   with it 4.7% narrower. It is now 0.7% narrower, and the read common mode at tt is within
+   0.1 mV of VOCM.
+
+Drivers' gate lines with the wider switches
+   MRA at 7 um and MB at 4 um slowed RD's fall to 0.300 ns at ss_cold, on the gate_edges
+   limit. RD's NOR is now 1.5/6.5 um and BP's 1.2/5 um, which gives 0.249 ns at ss_cold.
+
+Supply ramp and calibration inputs ending on an edge
+   A B source's pwl function carries its last slope on past its last point. The startup
+   pattern's clock ended on a falling edge, so its source headed for about -39 V over the
+   last 7 ns of the record, and the model's calibration inputs ended in the middle of an edge
+   and ran to -0.27 V and 0.67 V by the end of the two long holds. Every generated table now
+   ends flat.
 
 Read common mode under mismatch
    Without mismatch the read common mode sat within 3.2 mV of VOCM at every corner. With the

@@ -9,8 +9,8 @@ import pya
 SIZES = {
     "MW": (10.0, 0.30),   # PMOS write switch, n-well on the write bus
     "MD": (5.0, 0.30),    # plate A dummy, half of MW
-    "MB": (2.0, 0.13),    # bottom-plate switch
-    "MRA": (4.0, 0.13),   # read switch, plate A to VRA
+    "MB": (4.0, 0.13),    # bottom-plate switch
+    "MRA": (7.0, 0.13),   # read switch, plate A to VRA
     "MRB": (2.0, 0.13),   # read switch, plate B to the summing bus
 }
 CAP_SIDE = 11.49          # one 200 fF cap_cmim unit, square

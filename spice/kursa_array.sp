@@ -20,14 +20,16 @@ XMDP PLAP WR PLAP PLAP sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.
 XMDN PLAN WR PLAN PLAN sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * BOTTOM-PLATE SWITCHES
-* Opens first, with its source on VCMS, so its charge does not depend on the signal
-XMBP PLBP BP VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBN PLBN BP VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Opens first, with its source on VCMS, so its charge does not depend on the signal.
+* 4 um for 1 kOhm at VCMS 0.36 V and a 1.08 V gate.
+XMBP PLBP BP VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBN PLBN BP VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * READ SWITCHES
-* MRA sees VRA + 0.1 V on its source, so it is twice the width of MRB
-XMRAP PLAP RD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRAN PLAN RD VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MRA sits at VRA, 0.42 V plus a 12 mV kick at ss_cold, and MRB near ground on VSR.
+* At 7 um and 2 um the pair is 1.4 kOhm there.
+XMRAP PLAP RD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMRAN PLAN RD VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMRBP PLBP RD SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRBN PLBN RD SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -45,10 +47,10 @@ XMWP VSS VDD WBP WBP sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.6
 XMWN VSS VDD WBN WBN sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMDP VSS VDD VSS VSS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMDN VSS VDD VSS VSS sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMBP VCMS VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBN VCMS VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRAP VSS VSS VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRAN VSS VSS VRA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBP VCMS VSS VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBN VCMS VSS VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRAP VSS VSS VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMRAN VSS VSS VRA VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMRBP VCMS VSS SUMP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRBN VCMS VSS SUMN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends kursa_dummy

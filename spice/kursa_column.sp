@@ -46,11 +46,11 @@ XDRV CLK XFER VALID
 * CHARGE AMPLIFIER
 * Plate B of the P side lands on SUMP, whose feedback capacitor faces OUTN, so the outputs are
 * named here for a positive gain from INP - INN to OUTP - OUTN.
-XAMP SUMP SUMN OUTN OUTP RST RSTB CMC VCMB IBAMP VSR AVDD VSS kursa_amp
+XAMP SUMP SUMN OUTN OUTP RST RSTB CMC VCMB VOCM IBAMP VSR AVDD VSS kursa_amp
 XCMFB OUTP OUTN CMC VOCM VCMB RST RSTB AVDD VSS kursa_cmfb
 
 * BIAS
-XBIAS IREF IBBUF IBAMP VCMS VRA VSR VOCM AVDD VSS kursa_bias
+XBIAS IREF IBBUF IBAMP VCMS VRA VSR AVDD VSS kursa_bias
 
 * NEXT STAGE
 * Its sampling capacitors, 1 pF a side

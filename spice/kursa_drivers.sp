@@ -98,10 +98,10 @@ XCWPR PRN VSS cap_cmim w=8u l=8u
 
 * ONE CELL LINE
 .subckt kursa_drivers_line WSEL WSELN RSELN PBN PW PRN BP WRN WR RD VDD VSS
-XBP WSELN PBN BP VDD VSS kursa_drivers_nor wn=1u wp=4u       ; 40 fF line, 2.2 kOhm pull-up
+XBP WSELN PBN BP VDD VSS kursa_drivers_nor wn=1.2u wp=5u     ; 55 fF line with MB at 4 um, 1.8 kOhm pull-up
 XWRN WSEL PW WRN VDD VSS kursa_drivers_nand wn=3.5u wp=4.5u ; 110 fF with the WR input, 1 kOhm pull-up
 XWR WRN WR VDD VSS kursa_drivers_inv wn=1.8u wp=3.6u        ; 65 fF line
-XRD RSELN PRN RD VDD VSS kursa_drivers_nor wn=1.2u wp=5u    ; 55 fF line, 1.8 kOhm pull-up
+XRD RSELN PRN RD VDD VSS kursa_drivers_nor wn=1.5u wp=6.5u  ; 75 fF line with MRA at 7 um, 1.4 kOhm pull-up
 .ends kursa_drivers_line
 
 * DELAY STAGE

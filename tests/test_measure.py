@@ -236,12 +236,17 @@ def test_ripple_missing_pass_fails(tmp_path):
         measure.ripple(tmp_path)
 
 
-SETTLE_NAMES = ["time", "vout", "vcm", "vocm", "smp", "rd0", "rd1", "rd2", "vra"]
+SETTLE_NAMES = ["time", "vout", "vcm", "vocm", "smp", "rd0", "rd1", "rd2", "vra", "sumcm", "xnc1", "xnc2", "xnk1",
+                "xnk2"]
 
 
-def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9, second_tau=None):
+def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9, second_tau=None, common_mode=((0, 0), (0, 0)),
+                dips=()):
     """A normal read on rd2 with its strobe window after RD closes, then a first-order transfer
-    on rd0 and a mirror one on rd1, with its own time constant if second_tau is given."""
+    on rd0 and a mirror one on rd1, with its own time constant if second_tau is given.
+    common_mode gives each transfer's summing-node common-mode (step, peak) in mV: the peak as
+    RD closes, decaying in 3 ns to the step. The level sits 10 mV higher until 2 ns before RD
+    closes, as after the reset. dips are (cascode, start, stop, margin in V) against 0.1 V."""
     second_tau = second_tau or tau
     normal, first = 10e-9, 60e-9
     second = first + 230e-9
@@ -261,7 +266,17 @@ def settle_rows(tau, final=0.3, window=22e-9, step=0.1e-9, second_tau=None):
             vout = 0.0                                    # reset between the reads
         else:
             vout = -final * (1 - math.exp(-(t - second) / second_tau))
-        rows.append((t, vout, 0.55, 0.55, smp, rd0, rd1, rd2, 0.45))
+        sumcm = 0.07
+        for start, (cm_step, cm_peak) in zip((first, second), common_mode):
+            if start - 2e-9 <= t < start:
+                sumcm = 0.06
+            elif start <= t < start + 200e-9:
+                sumcm = 0.06 + (cm_step + (cm_peak - cm_step) * math.exp(-(t - start) / 3e-9)) / 1000
+        margins = {name: 0.1 for name in measure.CASCODES}
+        for name, start, stop, margin in dips:
+            if start <= t < stop:
+                margins[name] = margin
+        rows.append((t, vout, 0.55, 0.55, smp, rd0, rd1, rd2, 0.45, sumcm) + tuple(margins.values()))
         t += step
     return rows
 
@@ -333,3 +348,124 @@ def test_startup_ready_time(tmp_path):
 
 def test_missing_folder_fails():
     assert measure.main(["measure.py", "pedestal", "/nonexistent/folder"]) == 1
+
+
+# OVERRANGE
+OVERRANGE_NAMES = ["time", "vout", "vcm", "vocm", "rdany", "smp", "vinp", "vinn"]
+
+
+def write_overrange(folder, pulse, reference, peaks=(0.6, 0.27), low=0.0, common_mode=None,
+                    reference_common_mode=None):
+    """Both records. Each input side rests at 0.2 V, and once the input peaks at the record's
+    level in volts with its low side at low; common_mode and reference_common_mode offset the
+    two records' reads as in strobe_rows."""
+    for name, levels, peak, offsets in (("overrange.dat", pulse, peaks[0], common_mode),
+                                        ("reference.dat", reference, peaks[1], reference_common_mode)):
+        rows = strobe_rows(levels, range(len(levels)), common_mode=offsets)
+        inputs = [(low + peak, low) if index == 3 else (0.2, 0.2) for index in range(len(rows))]
+        rows = [row[:6] + sides for row, sides in zip(rows, inputs)]
+        write_table(folder / name, OVERRANGE_NAMES, rows)
+
+
+def test_overrange_next_read_against_the_reference(tmp_path):
+    write_overrange(tmp_path, [480.0, 546.0, 529.0, 271.5], [0.1, 0.2, 0.3, 270.0])
+    figures = measure.overrange(tmp_path)
+    assert figures["next_read_error_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["next_read_mv"] == pytest.approx(270.0, abs=1e-6)
+    assert [figures[f"overrange_read{i}_mv"] for i in (1, 2, 3)] == pytest.approx([480.0, 546.0, 529.0], abs=1e-6)
+
+
+def test_overrange_error_is_unsigned_and_ignores_the_overrange_reads(tmp_path):
+    for next_read in (268.5, 271.5):
+        write_overrange(tmp_path, [480.0, 546.0, 529.0, next_read], [0.0, 0.0, 0.0, 270.0])
+        assert measure.overrange(tmp_path)["next_read_error_mv"] == pytest.approx(1.5, abs=1e-6)
+    write_overrange(tmp_path, [480.0, 546.0, 529.0, 270.0], [0.0, 0.0, 0.0, 270.0])
+    assert measure.overrange(tmp_path)["next_read_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overrange_records_must_hold_what_they_are_named(tmp_path):
+    reads = ([480.0, 546.0, 529.0, 270.0], [0.0, 0.0, 0.0, 270.0])
+    for peaks in ((0.27, 0.27), (0.6, 0.6), (0.27, 0.6)):
+        write_overrange(tmp_path, *reads, peaks=peaks)
+        with pytest.raises(measure.BadInput, match="full scale"):
+            measure.overrange(tmp_path)
+    write_overrange(tmp_path, *reads, low=-0.1)
+    with pytest.raises(measure.BadInput, match="input side"):
+        measure.overrange(tmp_path)
+
+
+def test_overrange_common_mode_off_at_a_read_fails(tmp_path):
+    reads = ([480.0, 546.0, 529.0, 270.0], [0.0, 0.0, 0.0, 270.0])
+    # the three reads past full scale may leave VOCM; the in-range read and every reference
+    # read may not
+    write_overrange(tmp_path, *reads, common_mode=[-40.0, 12.0, 0.0, 4.0])
+    assert measure.overrange(tmp_path)["next_read_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    for pulse, reference in (([0.0, 0.0, 0.0, 6.0], None), ([0.0, 0.0, 0.0, -6.0], None),
+                             (None, [-6.0, 0.0, 0.0, 0.0]), (None, [0.0, 0.0, 0.0, 6.0])):
+        write_overrange(tmp_path, *reads, common_mode=pulse, reference_common_mode=reference)
+        with pytest.raises(measure.BadInput, match="common mode"):
+            measure.overrange(tmp_path)
+
+
+def test_overrange_missing_read_or_record_fails(tmp_path):
+    write_overrange(tmp_path, [480.0, 546.0, 270.0], [0.0, 0.0, 0.0, 270.0])
+    with pytest.raises(measure.BadInput, match="3 reads"):
+        measure.overrange(tmp_path)
+    write_overrange(tmp_path, [480.0, 546.0, 529.0, 270.0], [0.0, 0.0, 0.0, 270.0])
+    (tmp_path / "reference.dat").unlink()
+    with pytest.raises(measure.BadInput, match="missing"):
+        measure.overrange(tmp_path)
+    assert measure.main(["measure.py", "overrange", str(tmp_path)]) == 1
+
+
+def test_overrange_garbled_record_fails(tmp_path):
+    write_overrange(tmp_path, [480.0, 546.0, 529.0, 270.0], [0.0, 0.0, 0.0, 270.0])
+    path = tmp_path / "overrange.dat"
+    lines = path.read_text().split("\n")
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.BadInput, match="not numeric"):
+        measure.overrange(tmp_path)
+    (tmp_path / "overrange.dat").write_text(" ".join(OVERRANGE_NAMES[:-1]) + "\n0 0 0 0 0 0 0\n1 0 0 0 0 0 0\n")
+    with pytest.raises(measure.BadInput, match="lacks vinn"):
+        measure.overrange(tmp_path)
+
+
+def test_settle_common_mode_step_and_peak_in_either_order(tmp_path):
+    # worst step and peak by magnitude, of either sign
+    for reads, step, peak in ((((-5.0, 23.0), (3.0, -8.0)), -5.0, 23.0), (((6.0, -30.0), (-2.0, 10.0)), 6.0, -30.0)):
+        for order in (reads, tuple(reversed(reads))):
+            write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=4e-9, common_mode=order))
+            figures = measure.settle_bench(tmp_path)
+            assert figures["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
+            # RD closes halfway between two points, 0.05 ns before the decay starts
+            expected = step + (peak - step) * math.exp(-19.95 / 3)
+            assert figures["transfer_cm_step_mv"] == pytest.approx(expected, abs=0.002)
+            assert figures["transfer_cm_peak_mv"] == pytest.approx(peak, abs=0.01)
+
+
+def test_settle_least_cascode_margin_while_rd_is_closed(tmp_path):
+    inside = [("xnc1", 100e-9, 110e-9, 0.02), ("xnk2", 400e-9, 420e-9, -0.012)]
+    outside = [("xnk1", 20e-9, 30e-9, -0.05), ("xnc2", 270e-9, 280e-9, -0.05)]   # normal read, reset
+    for dips in (inside, list(reversed(inside)), [inside[0]]):
+        write_table(tmp_path / "settle.dat", SETTLE_NAMES, settle_rows(tau=4e-9, dips=dips + outside))
+        expected = min(margin for _, _, _, margin in dips)
+        assert measure.settle_transfer(tmp_path)["cascode_margin_mv"] == pytest.approx(1000 * expected)
+
+
+def test_settle_missing_common_mode_or_cascode_fails(tmp_path):
+    rows = settle_rows(tau=4e-9)
+    for missing in ("sumcm", "xnk2"):
+        index = SETTLE_NAMES.index(missing)
+        write_table(tmp_path / "settle.dat", SETTLE_NAMES[:index] + SETTLE_NAMES[index + 1:],
+                    [row[:index] + row[index + 1:] for row in rows])
+        with pytest.raises(measure.BadInput, match=missing):
+            measure.settle_bench(tmp_path)
+
+
+def test_settle_short_transfer_fails(tmp_path):
+    rows = settle_rows(tau=4e-9)
+    rows = [row[:5] + ((0.0,) if 150e-9 < row[0] else (row[5],)) + row[6:] for row in rows]
+    write_table(tmp_path / "settle.dat", SETTLE_NAMES, rows)
+    with pytest.raises(measure.BadInput, match="transfer on rd0 ended"):
+        measure.settle_transfer(tmp_path)
