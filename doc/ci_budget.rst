@@ -16,6 +16,22 @@ configuration's control, at about 4.5 iterations a point, so a microsecond of 40
 operation costs three to six minutes of one core. The figures below come from the run named
 in the README's results.
 
+Benches added or lengthened with the regulated amplifier
+---------------------------------------------------------
+
+Commit c6cc53b changes three costs. Its figures are single-bench runs of that commit, made
+with 10 to 16 ngspice runs at a time on this 8-core host, so each run's minutes are above
+its CPU minutes:
+
+- startup: the record runs 1.5 us after the ramp instead of 0.5 us, because the output
+  common mode follows VOCM through its 250 ns filter (design notes, "VOCM from the output
+  stack"). A run took 4.8 to 5.2 minutes, against 1.8 minutes in the whole run of 38e302b.
+- overrange (new): two records of 347.5 ns at each corner, 2.0 to 2.7 minutes a run.
+- cellcm (new): one operating point, about a second a run.
+
+Together they add about 25 core-minutes to the whole run on this host, so ci_time stays on
+signoff/pending. The tables below are from the whole runs named in them.
+
 Minutes per bench and corner
 ----------------------------
 

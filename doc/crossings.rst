@@ -56,10 +56,12 @@ every configuration there.
 Results
 -------
 
-One ``make crossings`` on the sources of commit b2d39ae, schematics with estimated wire
-loads. The target ended with status 1, because cascode_headroom was missed at three
-crossings and buffer_source_vdsat, a row that holds at the slow cold corner alone, read
-0.132 V at both fast crossings. The figures are those that the benches printed.
+One ``make crossings`` on the sources of commit c6cc53b, the array as extracted in the settle
+bench and the other blocks as schematics with estimated wire loads. The target ended with
+status 1, because buffer_source_vdsat, a row that holds at the slow cold corner alone, read
+0.132 V at both fast crossings. Every other row was met, cascode_headroom among them (30.5 mV
+at x_ff_hot_lv, the crossing at which the amplifier's output stack is designed). The figures
+are those that the benches printed.
 
 .. list-table::
    :header-rows: 1
@@ -73,87 +75,101 @@ crossings and buffer_source_vdsat, a row that holds at the slow cold corner alon
      - Status
    * - settle.error_pct
      - 0.2 %
-     - 0.031
-     - 0.069
-     - 0.088
-     - 0.070
+     - 0.07859
+     - 0.02047
+     - 0.05101
+     - 0.01389
      - met
    * - settle.strobe_error_pct
      - no row
-     - 0.024
-     - 0.029
-     - 0.027
-     - 0.027
+     - 0.04856
+     - 0.006231
+     - 0.02329
+     - 0.00348
+     -
+   * - settle.transfer_cm_step_mv
+     - no row
+     - -1.106
+     - -0.8929
+     - -21.08
+     - 2.881
+     -
+   * - settle.cascode_margin_mv
+     - no row
+     - -26.23
+     - -0.8296
+     - -30.48
+     - -1.837
      -
    * - headroom.margin_mv
      - 30 mV min
-     - -14.9
-     - 18.7
-     - -19.5
-     - 31.5
-     - missed at three crossings
+     - 37.37
+     - 30.51
+     - 37.39
+     - 36.98
+     - met
    * - loop.dm_phase_margin_deg
      - 60 deg
-     - 90.8
-     - 87.7
-     - 88.1
-     - 86.5
+     - 88.66
+     - 88.38
+     - 87.33
+     - 88.19
      - met
    * - loop.cm_phase_margin_deg
      - 45 deg
-     - 59.4
-     - 64.3
-     - 58.2
-     - 67.4
+     - 54.19
+     - 58.47
+     - 52.99
+     - 62.59
      - met
    * - drivers.bp_to_wr_ns
      - 0.7 ns
-     - 1.69
-     - 1.15
-     - 1.57
-     - 0.94
+     - 1.677
+     - 1.138
+     - 1.545
+     - 0.9334
      - met
    * - drivers.bp_to_next_ns
      - 0.5 ns
-     - 5.75
-     - 4.54
-     - 5.27
-     - 3.73
+     - 5.751
+     - 4.531
+     - 5.263
+     - 3.72
      - met
    * - drivers.wr_to_next_ns
      - 0.5 ns
-     - 4.06
-     - 3.39
-     - 3.71
-     - 2.79
+     - 4.074
+     - 3.393
+     - 3.717
+     - 2.787
      - met
    * - drivers.smp_to_rd_ns
      - 0.5 ns
-     - 1.50
-     - 1.24
+     - 1.498
+     - 1.245
      - 1.38
      - 1.06
      - met
    * - drivers.smp_to_rst_ns
      - 0.5 ns
-     - 1.71
-     - 1.37
-     - 1.59
-     - 1.15
+     - 1.712
+     - 1.377
+     - 1.593
+     - 1.149
      - met
    * - drivers.rst_to_rd_ns
      - 0.5 ns
-     - 1.88
-     - 1.43
-     - 1.67
-     - 1.47
+     - 1.898
+     - 1.434
+     - 1.686
+     - 1.478
      - met
    * - drivers.edge_max_ns
      - 0.3 ns max
-     - 0.253
-     - 0.230
-     - 0.244
-     - 0.182
+     - 0.2402
+     - 0.2273
+     - 0.2325
+     - 0.1837
      - met
    * - drivers.rd_to_smp_ns
      - 20 ns
@@ -164,24 +180,24 @@ crossings and buffer_source_vdsat, a row that holds at the slow cold corner alon
      - met
    * - buffer.write_error_mv
      - 0.1 mV max
-     - 0.027
-     - 0.022
-     - 0.022
-     - 0.013
+     - 0.0237
+     - 0.0245
+     - 0.0194
+     - 0.0189
      - met
    * - buffer.source_vdsat_v
      - 0.1 V max at ss_cold
-     - 0.095
-     - 0.132
-     - 0.095
-     - 0.132
+     - 0.09547
+     - 0.1323
+     - 0.09545
+     - 0.1323
      - met at the slow crossings; the row holds at the slow cold corner only
    * - buffer.source_margin_v
      - 0.03 V
-     - 0.080
-     - 0.176
-     - 0.082
-     - 0.413
+     - 0.07993
+     - 0.1763
+     - 0.08191
+     - 0.4126
      - met
    * - buffer.gain
      - 0.98
@@ -190,43 +206,44 @@ crossings and buffer_source_vdsat, a row that holds at the slow cold corner alon
      - 0.9854
      - 0.9901
      - met
-   * - buffer.bus_ripple_mv
+   * - buffer.bus_ripple_cm_mv
      - 20 mV max
-     - 6.40
-     - 6.45
-     - 6.71
-     - 6.53
+     - 6.366
+     - 6.422
+     - 6.681
+     - 6.51
      - met
    * - bias.vra_v
      - no row
-     - 0.434
-     - 0.456
-     - 0.401
-     - 0.507
+     - 0.3911
+     - 0.4094
+     - 0.3616
+     - 0.4535
      -
-   * - bias.vocm_v
+   * - bias.vcms_v
      - no row
-     - 0.577
-     - 0.519
-     - 0.572
-     - 0.558
+     - 0.3362
+     - 0.3416
+     - 0.315
+     - 0.3756
+     -
+   * - bias.vsr_v
+     - no row
+     - 0.006159
+     - 0.1512
+     - 0.008432
+     - 0.2163
      -
    * - bias.vra_kick_up_mv
      - no row
+     - 13.28
      - 13.3
-     - 13.3
-     - 14.7
+     - 14.74
      - 12.1
      -
 
 Open cases
 ----------
-
-Cascode headroom
-   The output range misses 30 mV of margin at x_ss_cold_tm (-14.9 mV), x_ss_cold_bcs
-   (-19.5 mV) and x_ff_hot_lv (18.7 mV), as at the locked slow and low-supply corners
-   (-11.0 mV at ss_cold). The case stays with the pending cascode_headroom row, whose fix is a
-   regulated folding node (doc/design_notes.rst).
 
 Buffer source Vdsat at the fast crossings
    The buffer's current sources read 0.132 V of Vdsat at both fast crossings, against a
@@ -234,8 +251,17 @@ Buffer source Vdsat at the fast crossings
    At the fast crossings the same sources keep 0.18 and 0.41 V over Vdsat (row
    buffer_source_margin), so they stay saturated.
 
-Settling at the fast crossings
-   With the drivers of commit fc5c7af and the first cut's amplifier, the full-scale transfer
-   read 12.8% at x_ff_hot_lv and 3.35% at x_ff_hot_wcs 20 ns after RD closed, while the
-   amplifier and its CMFB were still recovering from the RST edge. With RD closing a poly RC
-   delay after RST opens and the amplifier of this commit, both read 0.07%.
+VSR and the cell's common mode at the slow crossings
+   VRA and VCMS are the drops of bias currents across rppd resistors, while the write bus
+   follows a PMOS Vsg. With the resistors at typical or best case and the MOS slow and cold,
+   VSR comes out at 6 and 8 mV (x_ss_cold_tm, x_ss_cold_bcs), under the 30 mV aimed at, and
+   the transfer's summing-node common-mode step reaches -21 mV at x_ss_cold_bcs. Settling
+   still reads 0.079% and 0.051% there, but the full-scale transfer takes an NMOS cascode
+   26 to 30 mV into triode for a while (cascode_margin_mv). The case is listed in
+   signoff/pending.
+
+Earlier results
+   The run of commit b2d39ae, with the first cut's amplifier, missed cascode_headroom at three
+   crossings (-14.9, 18.7 and -19.5 mV). With the drivers of commit fc5c7af that amplifier
+   read 12.8% and 3.35% of settling error at the fast crossings, before RD closed a poly RC
+   delay after RST opened.

@@ -80,7 +80,7 @@ Operation and timing
 --------------------
 
 A cell is written in one 25 ns period and sampled at the next CLK rise, when its bottom-plate
-switch (BP) opens, 0.4 ns after the rise at tt. The write path (follower, write bus and write
+switch (BP) opens, 0.45 ns after the rise at tt. The write path (follower, write bus and write
 switch) lags the input, so a cell holds the input of a little before the CLK rise. The model
 bench measures that delay on the rising edge of a shaper pulse at each corner:
 
@@ -90,24 +90,25 @@ bench measures that delay on the rising edge of a shaper pulse at each corner:
    * - Corner
      - Input taken before the CLK rise
    * - tt
-     - 2.57 ns
+     - 2.40 ns
    * - ss_cold
-     - 2.78 ns
+     - 2.45 ns
    * - ff_hot
-     - 2.66 ns
+     - 2.56 ns
    * - sf_cold
-     - 2.39 ns
+     - 2.14 ns
    * - fs_hot
-     - 2.93 ns
+     - 2.71 ns
 
-Source: model bench at each corner (`make model-records`) on commit 823690a,
-extracted array.
+Source: model bench at each corner (`make model-records`) on commit c6cc53b, extracted
+array. At ss_cold the bench's comparison deck stopped, and the delay there comes from its
+calibration records alone (doc/model_records.rst).
 
 A read takes two periods: a reset period, in which the amplifier's summing nodes are tied to
 VSR and its outputs shorted, and a transfer period, in which the cell's charge moves onto the
 feedback capacitors. The next stage samples at the falling edge of SMP, which ends the
 transfer period, at least 21.2 ns after the read switches close (ss_cold; 22.3 ns at tt).
-Times at tt from the drivers bench of the whole run of d5d5c5a (schematic):
+Times at tt from the drivers bench's single run on commit c6cc53b (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +116,7 @@ Times at tt from the drivers bench of the whole run of d5d5c5a (schematic):
    * - Edge
      - Time at tt
    * - BP of the sampling cell low, the sampling instant
-     - CLK rise + 0.4 ns
+     - CLK rise + 0.45 ns
    * - CLKL rise, write selects move
      - CLK rise + 2.8 ns
    * - SMP low, the next stage samples
@@ -123,7 +124,7 @@ Times at tt from the drivers bench of the whole run of d5d5c5a (schematic):
    * - CLKL fall, XFER, read selects and read_address move
      - CLK fall + 0.7 ns
    * - RST open, then RD closed, in a transfer period
-     - CLK fall + 1.5 ns, + 2.9 ns
+     - CLK fall + 1.4 ns, + 2.9 ns
 
 XFER toggles every clock, and a transfer starts at a falling CLKL edge where XFER rises. With
 the queue empty, the first read of an accepted trigger reaches the next stage 1.5 or 2.5
@@ -202,7 +203,7 @@ corners with a 5% derate. Figures from the flow bench of the whole run of d5d5c5
      - 4.87 mW, inputs toggling once in ten clocks
 
 The logic's power is not in the power row, which the specification states for the column on
-transistors, and it is more than three times the column's 1.37 mW. The stamp comparators
+transistors, and it is about three times the column's 1.59 mW. The stamp comparators
 evaluate every clock and the clock tree drives 508 flops; a pointer built for power is not
 made yet, and signoff/pending keeps it open.
 
@@ -239,17 +240,16 @@ stands in signoff/pending with its reason.
 
 .. include:: datasheet_figures.rst
 
-Rows over their limits: ripple_error gives no figure at ss_cold and sf_cold, where every
-read's common mode lies more than 5 mV from VOCM, and reads 0.82 to 0.93 mV at tt, 0.68 to
-0.80 mV at ff_hot and 0.94 to 0.96 mV at fs_hot over its three samples (whole run of d5d5c5a,
-extracted array), so the table has no entry for it; settling, droop and cascode_headroom miss
-at the corners given in signoff/pending, with their attempts in design_notes.rst. The model's
-agreement is a row at tt; doc/model_records.rst gives it at the other corners. The logic's
-and the flow's rows have no analog corner.
+Rows over their limits: ripple_error reads 0.87 to 0.98 mV at ff_hot and 0.99 to 1.34 mV at
+the other corners over its three samples, and noise_margin, the amplifier's own 360 uV, reads
+365 and 376 uV at fs_hot and ff_hot; both stand in signoff/pending with their attempts in
+design_notes.rst. power and power_margin are rows at tt alone, and so are the model's
+agreement and the column gain; doc/model_records.rst gives the model at the other corners.
+The logic's and the flow's rows have no analog corner.
 
 Figures not in the table: the array's P-to-N difference of a cell's effective sampling
-capacitance is 0.0007 to 0.0008% (limit 0.02%, extracted array, array configuration of the
-whole run of d5d5c5a), and the power of the logic is given under "Logic implementation".
+capacitance is 0.0007 to 0.0009% (limit 0.02%, extracted array, array configuration run on
+the sources of c6cc53b), and the power of the logic is given under "Logic implementation".
 
 .. image:: column_transfer.png
 
@@ -262,15 +262,47 @@ whole run of d5d5c5a), and the power of the logic is given under "Logic implemen
 Overrange
 ---------
 
-The project's benches don't yet drive the column beyond full scale. The design review of
-the corner runs (section "Review of the corner runs", D6) found that with both input sides
-kept at or above 0 V, as a shaper on the same supply keeps them, three reads at about twice
-full scale read 473, 434 and 372 mV at ss_cold, and the in-range read that followed was
-within 0.2 mV of tt. With one input side driven to -0.1 V, the amplifier was still slewing
-through the next in-range read at ss_cold (588 mV read for 273 mV). Until the column's own
-overrange bench runs, the input range over which the next read is unaffected is stated as
-each input side at or above 0 V, and a read beyond full scale gives a compressed value that
-is not specified.
+The overrange bench writes a shaper pulse at twice full scale (600 mV differential at its
+peak, the low input side held at 0 V and the high side at 0.6 V) into three cells, reads them
+in one 3-cell read, then reads a +270 mV sample from the next cell. The same record without
+the pulse gives the reference for that last read. Single-bench runs of commit c6cc53b
+(extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples written (mV)
+     - Read (mV)
+     - Next read against the reference
+   * - tt
+     - 494, 600, 546
+     - 499.7, 601.0, 544.2
+     - 0.02 mV
+   * - ss_cold
+     - 494, 600, 546
+     - 489.3, 544.5, 517.5
+     - 0.24 mV
+   * - ff_hot
+     - 494, 600, 546
+     - 500.6, 603.1, 546.0
+     - 0.15 mV
+   * - sf_cold
+     - 494, 600, 546
+     - 498.7, 583.6, 538.5
+     - 0.02 mV
+   * - fs_hot
+     - 494, 600, 546
+     - 492.1, 572.3, 533.6
+     - 0.04 mV
+
+The next read is unaffected, within 1 mV (row overrange), for inputs up to twice full scale
+with each input side at or above 0 V, as a shaper on the same supply keeps them. A read
+beyond full scale is compressed where the output range ends: up to 600 mV at tt and ff_hot
+it follows the input within about 1%, while at ss_cold 600 mV reads 545 mV. Its output
+common mode is not held within 5 mV of VOCM. An input side below 0 V is outside this range:
+the design review (section "Review of the corner runs", D6) found the first cut still
+slewing through the next read with one side at -0.1 V, and that case was not run here.
 
 Model
 -----
@@ -288,7 +320,7 @@ same shaped pulses at random latencies and modes on the transistor column and in
 
 Its parameters and its agreement with the transistors at every corner are in
 doc/model_records.rst. The model's transfer is smoother than the column's in use, whose reads
-scatter by up to about 1.4 mV at tt about the best-fit line (column_transfer.png), so the INL
+scatter by up to about 1.2 mV at tt about the best-fit line (column_transfer.png), so the INL
 row stays on transistors.
 
 doc/model_records.rst gives the model's transfer over 601 levels at each corner and the logic

@@ -218,3 +218,82 @@ Review of the first cut
      - Both benches take every level from kursa_bias fed with 10 uA.
      - loop and noise at every corner.
      - dm_phase_margin_deg 85.2 (ff_hot), cm 59.3 (sf_cold) (whole run)
+
+The corner runs were then read and run again by a reviewer, who worked the cases D1 to D7
+through the netlists and the records, and the revised plan was read against the landed
+netlists (E1 to E5). The rows below that the amplifier, the cell's levels and the overrange
+bench answer carry results from single-bench runs of commit c6cc53b at every locked corner,
+with the extracted array where the column is simulated and the schematic elsewhere. The
+ripple and CI cases (D2, D3, D4, E3, E4) are still open and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - Settling at ss_cold 0.30% at 20 ns with one exponential of about 3.4 ns; the NMOS
+       cascode 11 mV short of its margin.
+     - serious
+     - The settle bench's records showed MRA's on-resistance (3.4 kOhm at ss_cold) as the
+       tail's cause. Cell levels chosen at ss_cold, VSR from a write-bus replica, MRA 7 um
+       and MB 4 um, and an amplifier with regulated folding nodes that keeps its
+       common-mode loop through a fast transfer.
+     - settle at every corner (rows settling and settling_margin, 0.16%), which also prints
+       transfer_cm_step_mv and cascode_margin_mv; cellcm (row cell_cm_mismatch).
+     - settling 0.117% (ss_cold), 0.032% or better elsewhere; transfer_cm_step_mv 5.9 (ss_cold); while the transfer slews an NMOS cascode dips 25.6 mV into triode at ss_cold (cascode_margin_mv)
+   * - D5
+     - Noise 388 uV at ff_hot, 97% of the limit.
+     - minor
+     - Loop and noise benches on the extracted summing bus (106 fF); four boost designs
+       tried. Not closed: the amplifier's own input pair, folding sources and loads give
+       about 257 uV at ff_hot.
+     - noise at every corner (rows noise, 400 uV, and noise_margin, 360 uV).
+     - input_uv 376.0 (ff_hot), 365.3 (fs_hot), 335.1 (tt); noise_margin on signoff/pending
+   * - D6
+     - Back-to-back reads at twice full scale left the amplifier slewing through the next
+       in-range read at ss_cold.
+     - minor
+     - Boost stages that cannot pull their cascodes off, a stiff boost source (XBQ), and an
+       own overrange bench: a 3-cell read of a pulse at twice full scale with both input
+       sides at or above 0 V, then an in-range read.
+     - overrange at every corner (row overrange, 1 mV).
+     - next_read_error_mv 0.24 (ss_cold), 0.02 to 0.15 elsewhere
+   * - D7
+     - The write-path delay grew to 3.0 to 3.4 ns, so the column samples 2.7 to 3.1 ns
+       before the CLK rise.
+     - note
+     - The model bench measures the write-path delay at its corner; the datasheet gives the
+       sampling instant at each corner.
+     - model at tt in CI; model records at every corner.
+     - write_delay_ns 2.40 (tt), 2.14 to 2.71 over the corners (model records of c6cc53b)
+   * - E1
+     - At 1.08 V and 85 C the output stack needs 1.111 V with the folding node at
+       Vdsat + 60 mV.
+     - serious
+     - Folding nodes at Vdsat + 30 mV from FREF, PMOS cascodes 32 fingers, NMOS cascodes
+       9, the loads' Vds cut to about 36 mV over Vdsat. The Vdsat sum is 0.636 V at fs_hot
+       and 0.643 V at ff, 1.08 V, 85 C, over the 0.63 V aimed at, with every margin met.
+     - headroom at every corner (row cascode_headroom) and at the crossing ff, 1.08 V, 85 C.
+     - margin_mv 32.0 (sf_cold), 32.5 (fs_hot), 30.5 (crossing)
+   * - E2
+     - R_MRA + R_MRB 3.79 kOhm and MB 1.52 kOhm at ss_cold.
+     - serious
+     - VRA 0.42 V and VCMS 0.36 V at ss_cold, VSR from the write-bus replica, MRA 7 um and
+       MB 4 um; MB's pedestal term rebudgeted to 0.085 mV.
+     - cellcm at every corner (rows read_switch_resistance, bottom_switch_resistance,
+       cell_cm_mismatch); settle and pedestal.
+     - 1.39 and 0.92 kOhm (ss_cold); mismatch 8.1 mV (ff_hot); pedestal 0.09 to 0.22 mV
+   * - E5
+     - VOCM falls with temperature while the output range's lower end rises; at ff_hot
+       XNK keeps 4 mV.
+     - minor
+     - VOCM the average of followers on the replica's VCNR and on VCP, the two ends of the
+       cascodes' range, filtered with 250 ns.
+     - headroom at every corner; startup (row startup).
+     - NMOS and PMOS cascode margins within 8 mV of each other at fs_hot; startup 1.06 us (ss_cold)

@@ -28,7 +28,7 @@ length of the column on Metal4, mirrored on the two sides:
      - Device
      - Bus over its source
    * - 1
-     - MRA, 4 / 0.13 um
+     - MRA, 7 / 0.13 um
      - VRA
    * - 2
      - MD, 5 / 0.3 um, n-well on plate A
@@ -37,7 +37,7 @@ length of the column on Metal4, mirrored on the two sides:
      - MW, 10 / 0.3 um, n-well on the write bus
      - WBP, WBN
    * - 4
-     - MB, 2 / 0.13 um
+     - MB, 4 / 0.13 um
      - VCMS
    * - 5
      - MRB, 2 / 0.13 um
@@ -82,7 +82,8 @@ The array row, ``array.pn_cap_diff_pct``, is the worst P-to-N difference of a ce
 effective sampling capacitance over cells 0, 1, 15, 16, 30 and 31, from a write at 0.55 V and
 at 0.85 V on both sides and the charge of each read. It reads 0.0007 to 0.0008% at the five
 corners (limit 0.02%) in that run and in the whole run of commit 94b9795, with 368 to 448 fF
-per side as the MIM corners move. The drafts before the crossover was balanced read 0.048 to
+per side as the MIM corners move, and 0.00074 to 0.00086% with MRA at 7 um and MB at 4 um
+(``signoff run signoff/kursa_array.toml`` on the sources of commit c6cc53b). The drafts before the crossover was balanced read 0.048 to
 0.055%.
 
 Wiring capacitance
@@ -118,9 +119,9 @@ and gate capacitance:
      - 15 fF each
 
 Plate B's own 7.3 fF to plate A adds to the sampling capacitance, which is why the extracted
-cell reads 408.1 fF at tt against 399.9 fF on the schematic. The loop and noise benches still
-load each summing node with the array's earlier 150 fF estimate, which lies above the
-extracted 105.7 fF.
+cell reads 408.1 fF at tt against 399.9 fF on the schematic. With MRA at 7 um and MB at 4 um
+(commit c6cc53b) the summing buses carry 105.6 fF, and the loop and noise benches now load
+each summing node with 106 fF of wire.
 
 Write-bus steps and the summing bus
 -----------------------------------
@@ -130,7 +131,9 @@ floating plates of the other 31 cells through MW's drain junction and wiring. Th
 wiring then couples the step into the summing bus. The array bench prints this as
 ``bus_coupling_ff``, the differential charge into the summing nodes per volt of differential
 bus step with every cell idle: -0.74 fF at tt and -0.70 to -1.08 fF over the corners in the
-whole run of commit 94b9795 (largest at ff_hot). A full-scale swing of 600 mV during a transfer
+whole run of commit 94b9795 (largest at ff_hot), and -0.65 to -1.10 fF with the wider switches
+of commit c6cc53b. A full-scale swing of 600 mV during a transfer
 then moves the read by 1.1 to 1.6 mV. Most of it is MRB's own drain and source wiring, 0.25 fF a cell.
 The droop bench meets this swing during its short-hold read, and the design notes give the
-three layouts that were tried against it.
+three layouts that were tried against it. With the cell levels and switches of commit c6cc53b
+and the regulated amplifier, droop reads 0.66 to 0.92 mV at 85 C over the corners.

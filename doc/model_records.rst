@@ -6,9 +6,11 @@ runs, which simulate the whole column with the extracted array at one corner. CI
 bench at tt, where the model's row holds it within 1 mV of the transistors. `make
 model-records` runs it at every corner, then the model's transfer over 601 levels with each
 corner's parameters, and the logic bench over 10^5 triggers. The records below are from one
-`make model-records` on commit 823690a; failures are kept. The write selects were registered
-after it (3311a01), a change that keeps every output on its cycle, and the whole run of
-d5d5c5a gave the same model figures at tt.
+`make model-records` on commit c6cc53b, with the regulated amplifier; failures are kept. At ss_cold the comparison deck stopped with "timestep too
+small" 911 ns into its record, and the bench gave no figures there. Its calibration and
+pedestal decks had finished, and their gain, cubic term, residual and write-path delay below
+come from benches/model.py's calibration step run on those two records alone. The stop is
+recorded, not mended; CI runs the bench at tt.
 
 Model bench at each corner
 --------------------------
@@ -30,68 +32,68 @@ model.
      - sf_cold
      - fs_hot
    * - Gain
-     - 1.0038
-     - 0.9983
-     - 1.0050
-     - 1.0019
-     - 1.0017
+     - 1.0039
+     - 0.9978
+     - 1.0043
+     - 0.9991
+     - 1.0006
    * - Cubic term at full scale (mV)
-     - 0.220
-     - 0.085
-     - 0.232
-     - 0.204
-     - 0.064
-   * - Largest residual of the fit (mV)
-     - 0.219
-     - 0.158
-     - 0.263
-     - 0.264
-     - 0.218
-   * - Write-path delay (ns)
-     - 2.574
-     - 2.777
-     - 2.657
-     - 2.394
-     - 2.930
-   * - Delay spread, positive to negative pulse (ns)
-     - 0.068
-     - 0.079
-     - 0.063
-     - 0.074
+     - 0.221
+     - 0.062
+     - 0.230
+     - 0.106
      - 0.084
+   * - Largest residual of the fit (mV)
+     - 0.211
+     - 0.184
+     - 0.237
+     - 0.211
+     - 0.224
+   * - Write-path delay (ns)
+     - 2.402
+     - 2.450
+     - 2.565
+     - 2.145
+     - 2.714
+   * - Delay spread, positive to negative pulse (ns)
+     - 0.036
+     - 0.033
+     - 0.044
+     - 0.038
+     - 0.062
    * - Drift of a +300 mV sample (mV/us)
-     - 0.34
-     - 0.006
-     - 0.49
-     - 0.056
-     - 0.42
-   * - Pedestal mean (mV)
-     - 0.128
-     - 0.129
-     - 0.128
-     - 0.127
-     - 0.129
-   * - Pedestal spread, no mismatch (uV rms)
+     - 0.059
+     - stopped
+     - 0.27
+     - 0.31
      - 0.12
-     - 0.09
-     - 0.24
-     - 0.11
-     - 0.15
-   * - Worst read against the transistors (mV)
-     - 0.48
-     - 0.83
+   * - Pedestal mean (mV)
+     - 0.153
+     - stopped
+     - 0.136
+     - 0.150
+     - 0.150
+   * - Pedestal spread, no mismatch (uV rms)
+     - 0.29
+     - stopped
+     - 0.66
      - 0.54
-     - 0.71
-     - 1.79
+     - 0.59
+   * - Worst read against the transistors (mV)
+     - 0.40
+     - stopped
+     - 0.42
+     - 0.76
+     - 1.10
 
 The model's row, model_agreement, holds at tt alone (limit 1 mV). At fs_hot the model reads
-1.79 mV from the transistors on one sample, whose CLK rise comes 5.7 ns after the start of a
-pulse, so that with the delay of 2.93 ns the cell holds the input 2.8 ns into the pulse; every
-other read at fs_hot lies within 0.65 mV. A pure delay does not follow the write path's response to
-the kink at a pulse's start, and its error there grows with the delay. This is not mended.
+1.10 mV from the transistors on one sample (1.79 mV with the first cut's amplifier), the read
+whose cell holds the input a few nanoseconds into a pulse: a pure delay does not follow the
+write path's response to the kink at a pulse's start, and its error there grows with the
+delay. This is not mended.
 
 The pedestal here is the column's own, with no mismatch, so its spread is a few tenths of a
-microvolt; the mismatch spread is the pedestal row's, 0.086 to 0.204 mV rms over the corners and
+microvolt; the mismatch spread is the pedestal row's, 0.09 to 0.22 mV rms over the corners and
 samples.
 
 Transfer over 601 levels
@@ -108,28 +110,28 @@ reads it one clock later; the INL is the largest distance from the best-fit line
      - Offset (mV)
      - INL (mV)
    * - tt
-     - 1.004192
-     - 0.151
+     - 1.004335
+     - 0.158
      - 0.088
    * - ss_cold
-     - 0.998390
-     - 0.139
-     - 0.034
+     - no parameters
+     -
+     -
    * - ff_hot
-     - 1.005389
-     - 0.156
-     - 0.093
+     - 1.004701
+     - 0.130
+     - 0.092
    * - sf_cold
-     - 1.002267
-     - 0.134
-     - 0.081
+     - 0.999337
+     - 0.144
+     - 0.043
    * - fs_hot
-     - 1.001808
-     - 0.155
-     - 0.026
+     - 1.000760
+     - 0.151
+     - 0.034
 
-On transistors the column bench reads an INL of 1.41 mV at tt and up to 2.48 mV at ss_cold
-(whole run of d5d5c5a), and its reads scatter about the line by up to that much from one
+On transistors the column bench reads an INL of 1.25 mV at tt and up to 1.51 mV at ss_cold
+(single-bench runs of c6cc53b), and its reads scatter about the line by up to that much from one
 level to the next (column_transfer.png). The column bench writes levels up to 600 mV apart
 while it reads; the model's calibration writes each level from the one before, 50 mV away,
 and has no read crosstalk from the write bus. The model's transfer is therefore smoother than

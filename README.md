@@ -20,54 +20,63 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
                                       [MRA]         [MB]                  ▲
                                        │             │              kursa_cmfb
                                       VRA           VCMS
- IREF ─► kursa_bias ─► IBUF, IAMP, VCMS, VRA, VSR, VOCM
+ IREF ─► kursa_bias ─► IBUF, IAMP, VCMS, VRA, VSR            kursa_amp ─► VCMB, VOCM ─► kursa_cmfb
  CLK ─► kursa_drivers ─► CLKL ─► kursa_pointer (SystemVerilog) ─► selects ─► kursa_drivers ─► BP, WR, WRN, RD, RST, SMP
 ```
 
 ## Results
 
-"Whole run" is one `.ci/run` from a fresh clone of commit d5d5c5a with an empty HOME: `signoff
-run signoff/kursa_array.toml`, then `signoff run signoff/kursa.toml`. It took 21.8 minutes with
-a user time of 109.4 core-minutes, and every row that the runs of 94b9795 and aaeb22a also
-had gave the same figure (doc/ci_budget.rst has the host's speed). In the source column,
-"extracted array" means the bench simulated kursa_array as extracted from its layout (Magic,
-capacitance only) with the other blocks as schematics with estimated wire loads and junction
-areas; "schematic" means a bench of blocks that stay schematics; "model" means the real-number
-model against a short transistor column with the extracted array. The schematic figures of
-the whole run of commit a4ebb7d, before the layout, are given for comparison.
-doc/datasheet.rst gives every row's minimum, typical and maximum over the corners.
+The figures below come from single-bench runs of commit c6cc53b: every bench that has a row,
+run once at each locked corner with `signoff sim` (three mismatch samples where the row takes
+them), plus `signoff run signoff/kursa_array.toml` on the same sources. The logic and flow
+rows, whose sources did not change, are from the whole run of 38e302b, one `.ci/run` from a
+fresh clone. The "Before" column gives the whole run of 38e302b, with the first cut's
+amplifier. In the source column, "extracted array" means the bench simulated kursa_array as
+extracted from its layout (Magic, capacitance only) with the other blocks as schematics with
+estimated wire loads and junction areas; "schematic" means a bench of blocks that stay
+schematics; "model" means the real-number model against a short transistor column with the
+extracted array. doc/datasheet.rst gives every row's minimum, typical and maximum over the
+corners.
 
-| Row | Limit | tt | Worst corner | Schematic, a4ebb7d | Source | Status |
+| Row | Limit | tt | Worst corner | Before, 38e302b | Source | Status |
 |---|---|---|---|---|---|---|
-| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.129 mV (sample 3) | 0.204 mV (ff_hot, sample 2) | 0.202 mV (ff_hot) | extracted array | met |
-| Pedestal rms, stretch | 0.2 mV | 0.129 mV | 0.204 mV (ff_hot, sample 2) | 0.202 mV | extracted array | printed, over by 2% at ff_hot sample 2 |
-| Ripple error, 3 samples | 1 mV | 0.93 mV (sample 2) | 0.96 mV (fs_hot, sample 2) | 1.01 mV (fs_hot) | extracted array | open: ss_cold and sf_cold give no figure, every read's common mode lies 5.0 to 9.5 mV from VOCM |
-| Write-read INL | 3 mV | 1.41 mV | 2.48 mV (ss_cold) | 1.17 mV (ss_cold) | extracted array | met |
-| Read settling at 20 ns | 0.2% | 0.024% | 0.33% (ss_cold) | 0.30% (ss_cold) | extracted array | open; at most 0.099% at the other corners |
-| Read settling at the strobe, 21.5 to 23.0 ns after RD | | 0.005% | 0.21% (ss_cold) | 0.19% (ss_cold) | extracted array | printed |
-| Droop over 1 us at 85 C | 1 mV | 0.95 mV | 1.41 mV (ss_cold) | 0.64 mV (ss_cold) | extracted array | open: over the limit at every corner but tt; the short-hold read sees the write bus swing (doc/layout.rst) |
-| Input-referred noise, .noise and kT/C estimate | 400 uV | 343 uV | 388 uV (ff_hot) | 388 uV (ff_hot) | schematic, summing bus at the earlier 150 fF estimate | met |
-| Power at tt | 1.8 mW | 1.37 mW | | 1.37 mW | extracted array | met |
+| Pedestal rms over 32 cells, 3 samples | 0.5 mV | 0.147 mV (sample 3) | 0.225 mV (ff_hot, sample 2) | 0.204 mV (ff_hot) | extracted array | met |
+| Pedestal rms, stretch | 0.2 mV | 0.147 mV | 0.225 mV (ff_hot, sample 2) | 0.204 mV | extracted array | printed, over at ff_hot |
+| Ripple error, 3 samples | 1 mV | 1.11 mV (sample 1) | 1.34 mV (fs_hot, sample 1) | 0.96 mV (fs_hot); no figure at ss_cold and sf_cold | extracted array | open, on signoff/pending; met at ff_hot only |
+| Write-read INL | 3 mV | 1.25 mV | 1.51 mV (ss_cold) | 2.48 mV (ss_cold) | extracted array | met |
+| Read settling at 20 ns | 0.2% | 0.009% | 0.117% (ss_cold) | 0.33% (ss_cold) | extracted array | met |
+| Read settling, designed margin | 0.16% | 0.009% | 0.117% (ss_cold) | | extracted array | met |
+| Read settling at the strobe, 21.5 to 23.0 ns after RD | | 0.001% | 0.084% (ss_cold) | 0.21% (ss_cold) | extracted array | printed |
+| Droop over 1 us at 85 C | 1 mV | 0.83 mV | 0.92 mV (fs_hot) | 1.41 mV (ss_cold) | extracted array | met |
+| Input-referred noise, .noise and kT/C estimate | 400 uV | 335 uV | 376 uV (ff_hot) | 388 uV (ff_hot) | schematic, summing bus at the extracted 106 fF | met |
+| Noise, designed margin | 360 uV | 335 uV | 376 uV (ff_hot), 365 uV (fs_hot) | | schematic | open, on signoff/pending |
+| Power at tt | 1.8 mW | 1.56 mW | | 1.37 mW | extracted array | met |
+| Power, designed margin | 1.6 mW | 1.56 mW | | | extracted array | met |
 | Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | 0 | extracted array | met |
-| Differential loop phase margin | 60 deg | 86.9 deg | 85.2 deg (ff_hot) | 85.2 deg | schematic | met |
-| Common-mode loop phase margin | 45 deg | 62.9 deg | 59.3 deg (sf_cold) | 59.3 deg | schematic | met |
-| Start-up after a 1 us supply ramp | 2 us | 0.055 us | 0.26 us (ss_cold) | 0.21 us | extracted array | met |
-| Cascode headroom at full-scale output | 30 mV | 45.5 mV | -11.0 mV (ss_cold) | -11.0 mV | schematic | open |
+| Differential loop phase margin | 60 deg | 87.8 deg | 86.7 deg (ff_hot) | 85.2 deg | schematic | met |
+| Common-mode loop phase margin | 45 deg | 57.6 deg | 54.7 deg (sf_cold) | 59.3 deg | schematic | met |
+| Start-up after a 1 us supply ramp | 2 us | 0.95 us | 1.06 us (ss_cold) | 0.26 us | extracted array | met |
+| Cascode headroom at full-scale output | 30 mV | 35.4 mV | 32.0 mV (sf_cold); 30.5 mV at ff, 1.08 V, 85 C | -11.0 mV (ss_cold) | schematic | met |
+| Next read after a 3-cell read at twice full scale | 1 mV | 0.02 mV | 0.24 mV (ss_cold) | | extracted array | met |
+| Cell write and read common modes apart | 20 mV | 1.7 mV | 8.1 mV (ff_hot) | | schematic | met |
+| R_MRA + R_MRB, gates at VDD | 1.5 kOhm | 0.61 kOhm | 1.39 kOhm (ss_cold) | 3.79 kOhm (ss_cold, design review) | schematic | met |
+| R_MB, gate at VDD | 1 kOhm | 0.34 kOhm | 0.92 kOhm (ss_cold) | 1.52 kOhm | schematic | met |
 | RD closed to the end of SMP | 20 ns | 22.3 ns | 21.2 ns (ss_cold) | 21.2 ns | schematic | met |
+| Slowest gate-line edge | 0.3 ns | 0.20 ns | 0.25 ns (ss_cold) | 0.27 ns | schematic | met |
 | Write buffer gain | 0.98 | 0.989 | 0.986 (ss_cold) | 0.986 | schematic | met |
-| Array: P-to-N difference of a cell's effective sampling capacitance | 0.02% | 0.0008% | 0.0008% (ff_hot) | | extracted array | met |
+| Array: P-to-N difference of a cell's effective sampling capacitance | 0.02% | 0.0008% | 0.0009% (ff_hot) | 0.0008% | extracted array | met |
 | Array: DRC errors, LVS | 0, match | | | | layout | met |
-| Model against the transistor column, worst read | 1 mV | 0.48 mV | 0.48 mV (row at tt; 0.54 to 1.79 mV at the other corners in the model records of 823690a, doc/model_records.rst) | | model | met |
-| Column gain, from the model's block runs | 0.98 to 1.02 | 1.0038 | row at tt; 0.9983 to 1.0050 over the corners in the model records of 823690a | | extracted array, model's block runs | met |
-| Logic bench around the model, failed checks | 0 | 0 of 173,875 | | | logic, Icarus | met |
-| Unknown outputs after reset, 256 releases | 0 | 0 | | | logic, Icarus | met |
-| Flow: worst setup slack, slow and fast, 5% derate | 0 ns | | 0.498 ns (the write selects against the drivers' window) | | routed logic, OpenSTA | met |
-| Flow: worst hold slack | 0 ns | | 0.161 ns (fast) | | routed logic, OpenSTA | met |
-| Flow: routing DRC and antenna violations | 0 | | 0 | | routed logic | met |
+| Model against the transistor column, worst read | 1 mV | 0.40 mV | row at tt | 0.48 mV | model | met |
+| Column gain, from the model's block runs | 0.98 to 1.02 | 1.0039 | row at tt | 1.0038 | extracted array, model's block runs | met |
+| Logic bench around the model, failed checks | 0 | 0 of 173,875 | | 0 | logic, Icarus | met |
+| Unknown outputs after reset, 256 releases | 0 | 0 | | 0 | logic, Icarus | met |
+| Flow: worst setup slack, slow and fast, 5% derate | 0 ns | | 0.498 ns | 0.498 ns | routed logic, OpenSTA | met |
+| Flow: worst hold slack | 0 ns | | 0.161 ns (fast) | 0.161 ns | routed logic, OpenSTA | met |
+| Flow: routing DRC and antenna violations | 0 | | 0 | 0 | routed logic | met |
 
-The array rows come from the same run's `signoff run signoff/kursa_array.toml`, which also
-prints the write-bus coupling into the summing nodes, -0.74 fF at tt and down to -1.08 fF at
-ff_hot (doc/layout.rst). The whole run's table (build/signoff/kursa/spec/table.md of a CI
+The array rows come from `signoff run signoff/kursa_array.toml` on the sources of c6cc53b,
+which also prints the write-bus coupling into the summing nodes, -0.72 fF at tt and down to
+-1.10 fF at ff_hot (doc/layout.rst). The whole run's table (build/signoff/kursa/spec/table.md of a CI
 run) gives every row at every corner. doc/crossings.rst gives the blocks' shortest benches at the crossings of
 process, supply, temperature and passives.
 
@@ -82,7 +91,8 @@ drivers' own CLKL. Each whole-column bench but startup holds the output common m
 in its operating point (benches/start.inc) and refreshes the CMFB for 4 clocks before its
 first write (the column bench writes 12 unread samples instead). The measurement rejects a
 run in which any read's output common mode lies more than 5 mV from VOCM, or in which RD
-closes other than once before a read's strobe.
+closes other than once before a read's strobe. Only the overrange bench's reads past full
+scale are exempt from the common-mode check, because the output range clips them.
 
 The whole-column benches solve with KLU, and the pedestal and column benches run with a
 relative tolerance of 5e-3 instead of 1e-3, which moved their figures by at most 1.3% of the
@@ -124,9 +134,9 @@ open items in `signoff/pending`.
 | kursa_buffer | spice/kursa_buffer.sp | INP INN WBP WBN IB VDD VSS |
 | kursa_array | spice/kursa_array.sp | WBP WBN SUMP SUMN VCMS VRA BP0-31 WR0-31 WRN0-31 RD0-31 VDD VSS |
 | kursa_drivers | spice/kursa_drivers.sp | CLK XFER VALID WSEL0-31 WSELN0-31 RSELN0-31 CLKL BP0-31 WR0-31 WRN0-31 RD0-31 RST RSTB SMP VDD VSS |
-| kursa_amp | spice/kursa_amp.sp | SUMP SUMN OUTP OUTN RST RSTB CMC VCMB IB VSR VDD VSS |
+| kursa_amp | spice/kursa_amp.sp | SUMP SUMN OUTP OUTN RST RSTB CMC VCMB VOCM IB VSR VDD VSS |
 | kursa_cmfb | spice/kursa_cmfb.sp | OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS |
-| kursa_bias | spice/kursa_bias.sp | IREF IBUF IAMP VCMS VRA VSR VOCM VDD VSS |
+| kursa_bias | spice/kursa_bias.sp | IREF IBUF IAMP VCMS VRA VSR VDD VSS |
 | kursa_column | spice/kursa_column.sp | INP INN OUTP OUTN SMP IREF CLK CLKL XFER VALID WSEL0-31 WSELN0-31 RSELN0-31 AVDD VSS |
 | kursa_pointer | rtl/kursa_pointer.sv | clk rst_n trigger latency[4:0] three_cell wsel[31:0] wsel_n[31:0] rsel_n[31:0] xfer valid error read_address[4:0] |
 
@@ -136,6 +146,7 @@ Ports that differ from the plan, and why:
 |---|---|---|
 | kursa_array WRN0-31 | added | MW is a PMOS, so its gate line is active low, and the dummy on plate A takes the complement WR |
 | kursa_amp VCMB | output of the amplifier, not of kursa_bias | it is a replica of the amplifier's own CMFB-controlled source and must track its current density |
+| kursa_amp VOCM | output of the amplifier, not of kursa_bias | it is the centre of the amplifier's own output range, taken from followers on its replica's cascode gate and on VCP, filtered |
 | kursa_bias IBUF, IAMP | named current outputs | each sinks 10 uA from the buffer's or the amplifier's own bias diode |
 | kursa_drivers WSEL, WSELN, RSELN, XFER, VALID, CLKL | the logic's selects and phases | the drivers combine one-hot selects with their own phase windows, and clock the logic with CLKL, which rises about 2.8 ns after CLK and falls about 0.7 ns after it at tt, so every select changes inside a blanking window |
 | kursa_column SMP | added | the next stage's sampling strobe, VALID and CLK, which ends before RD opens and before RST closes |
@@ -162,7 +173,7 @@ window must hold at every corner, and the drivers bench checks both.
 
 | Edge | Time |
 |---|---|
-| BP of the sampling cell low (sampling instant) | CLK rise + 0.4 ns |
+| BP of the sampling cell low (sampling instant) | CLK rise + 0.45 ns |
 | WR of the sampling cell open | 1.1 ns later |
 | CLKL rise, write selects move | CLK rise + 2.8 ns |
 | next cell's BP closed, then its WR | CLK rise + 4.6 ns, + 5.0 ns |
