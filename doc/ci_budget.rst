@@ -16,21 +16,76 @@ configuration's control, at about 4.5 iterations a point, so a microsecond of 40
 operation costs three to six minutes of one core. The figures below come from the run named
 in the README's results.
 
-Benches added or lengthened with the regulated amplifier
----------------------------------------------------------
+Whole run of commit 9d570f9
+---------------------------
 
-Commit c6cc53b changes three costs. Its figures are single-bench runs of that commit, made
-with 10 to 16 ngspice runs at a time on this 8-core host, so each run's minutes are above
-its CPU minutes:
+The whole ``.ci/run`` of commit 9d570f9, with the regulated amplifier, from a fresh clone with
+an empty HOME on this 8-core host, took 31.3 minutes (1879 s) with a user time of 180.1
+core-minutes, over the 30 minutes aimed at. The spec check took 1624 s and the four planted
+faults 216 s. The settle bench at tt alone, the yardstick, took 1.73 minutes in that run.
+Minutes of each bench summed over corners and samples, against the whole run of 38e302b with
+the first cut's amplifier:
 
-- startup: the record runs 1.5 us after the ramp instead of 0.5 us, because the output
-  common mode follows VOCM through its 250 ns filter (design notes, "VOCM from the output
-  stack"). A run took 4.8 to 5.2 minutes, against 1.8 minutes in the whole run of 38e302b.
-- overrange (new): two records of 347.5 ns at each corner, 2.0 to 2.7 minutes a run.
-- cellcm (new): one operating point, about a second a run.
+.. list-table::
+   :header-rows: 1
 
-Together they add about 25 core-minutes to the whole run on this host, so ci_time stays on
-signoff/pending. The tables below are from the whole runs named in them.
+   * - Bench
+     - 38e302b
+     - 9d570f9
+     - Each run in 9d570f9
+   * - pedestal, 15 runs
+     - 25.9
+     - 36.6
+     - 1.9 to 2.7
+   * - ripple, 15 runs
+     - 22.1
+     - 34.6
+     - 1.9 to 2.6
+   * - column
+     - 15.7
+     - 22.1
+     - 4.1 to 4.7
+   * - startup
+     - 9.1
+     - 21.4
+     - 4.1 to 4.7
+   * - droop
+     - 15.5
+     - 19.7
+     - 3.7 to 4.2
+   * - overrange (new)
+     -
+     - 9.6
+     - 1.7 to 2.0
+   * - flow, one core
+     - 8.1
+     - 9.6
+     -
+   * - settle
+     - 6.5
+     - 9.2
+     - 1.7 to 2.0
+   * - model, three ngspice runs side by side
+     - 3.1
+     - 3.8
+     -
+   * - loop, drivers, noise, headroom, logic, buffer, cellcm (new)
+     - 3.4
+     - 4.4
+     -
+
+- startup's record runs 1.5 us after the ramp instead of 0.5 us, because the output common
+  mode follows VOCM through its 250 ns filter (design notes, "VOCM from the output stack").
+- Every whole-column bench takes 30 to 40% longer than with the first cut's amplifier. The
+  amplifier and bias hold only about five more device instances, so the extra cost lies in
+  time points and iterations; where they are spent was not measured.
+- overrange runs two records of 347.5 ns at each corner; cellcm is one operating point.
+
+Together these put the whole run at 180 core-minutes on this host. The host of 94b9795 ran
+the settle bench at tt in 127 s against 81 s here for 38e302b, and the developers' host was
+1.65 to 1.73 times slower than that, so the run would take roughly 440 to 470 core-minutes
+there. ci_time stays on signoff/pending with these figures. The tables below are from the
+whole runs named in them.
 
 Minutes per bench and corner
 ----------------------------

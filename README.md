@@ -30,7 +30,8 @@ The figures below come from single-bench runs of commit c6cc53b: every bench tha
 run once at each locked corner with `signoff sim` (three mismatch samples where the row takes
 them), plus `signoff run signoff/kursa_array.toml` on the same sources. The logic and flow
 rows, whose sources did not change, are from the whole run of 38e302b, one `.ci/run` from a
-fresh clone. The "Before" column gives the whole run of 38e302b, with the first cut's
+fresh clone. The whole run of 9d570f9 (31.3 minutes, 180.1 core-minutes, doc/ci_budget.rst)
+gave every one of these figures again, to the last digit printed. The "Before" column gives the whole run of 38e302b, with the first cut's
 amplifier. In the source column, "extracted array" means the bench simulated kursa_array as
 extracted from its layout (Magic, capacitance only) with the other blocks as schematics with
 estimated wire loads and junction areas; "schematic" means a bench of blocks that stay
