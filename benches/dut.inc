@@ -11,14 +11,15 @@ XCOL inp inn outp outn smp iref clk clkl xfer valid
 + avdd 0 kursa_column
 
 * SHAPER MODEL
-* Output impedance of the shaper; its levels come from the pattern
-RSHP shp_p inp 1k
-RSHN shp_n inn 1k
+* Output impedance of the shaper; its levels come from the pattern. Its noise is the shaper's
+* and stays out of the column's estimate.
+RSHP shp_p inp 1k noisy=0
+RSHN shp_n inn 1k noisy=0
 
 * CLOCK
 RCK clk_src clk 50
 
 * REFERENCE CURRENT
 IREF avdd iref 10u
-RREF avdd iref 10meg
+RREF avdd iref 10meg noisy=0
 

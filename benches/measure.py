@@ -1,7 +1,10 @@
 import math
 import os
 import sys
+from array import array
 from pathlib import Path
+
+from make_pattern import NOISE_READ, NOISE_WRITE
 
 
 class BadInput(Exception):
@@ -415,8 +418,203 @@ def overrange(folder, reads=4):
     return figures
 
 
+# NOISE
+# The deck leaves its levels in noise_levels.txt and the spectra of every noise source in two
+# ngspice raw files: the written cell's plate difference (sampling) and the output with a cell
+# read (transfer). The deck's own netlist, cells.spice, tells which devices are which.
+BOLTZMANN = 1.380649e-23
+RESET_TO_STROBE = 23.7e-9    # s, RST opens 1.45 ns after the CLK fall, the strobe 25.14 ns after it
+NOISE_PATHS = {"kursa_array": "xcol.xarr", "kursa_amp_feedback": "xcol.xamp.xfeedback",
+               "kursa_ota": "xcol.xamp.xota"}
+OTA_PATH = "xcol.xamp.xota"
+CURRENTS = ("igs", "igd", "ibs", "ibd")      # PSP's gate leakage and junction current noise
+
+
+def read_levels(path):
+    """name = value lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path} is missing")
+    levels = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("=")
+        if len(words) != 2:
+            raise BadInput(f"{path}:{number} is not 'name = value'")
+        try:
+            levels[words[0].strip()] = float(words[1])
+        except ValueError:
+            raise BadInput(f"{path}:{number} is not numeric") from None
+    return levels
+
+
+def read_raw(path):
+    """Frequencies, the output density, and each noise source's density with its components
+    (flicker, channel, gate and junction currents, ...), from a binary ngspice raw file of a
+    noise run with ptspersum. A component follows its source under the source's name and a
+    suffix."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path} is missing")
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise BadInput(f"{path} is not a binary raw file")
+    head = data[:mark].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in head if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in head if line.startswith("No. Points:")).split(":")[1])
+        start = head.index("Variables:") + 1
+        names = [head[start + index].split("\t")[2] for index in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise BadInput(f"{path} has a garbled header") from None
+    if "Flags: real" not in head:
+        raise BadInput(f"{path} does not hold real data")
+    values = array("d")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise BadInput(f"{path} holds {len(body)} bytes of data, not {8 * count * points}")
+    values.frombytes(body)
+    if names[0] != "frequency" or points < 2:
+        raise BadInput(f"{path} is not a frequency sweep")
+    frequency = list(values[0::count])
+    total = None
+    sources, components, current = {}, {}, None
+    for index, name in enumerate(names[1:], start=1):
+        if name == "onoise_spectrum":
+            total = list(values[index::count])
+        elif current and name.startswith(f"onoise_{current}_"):
+            components[current].append((name[len(f"onoise_{current}_"):], list(values[index::count])))
+        elif name.startswith("onoise_"):
+            current = name[len("onoise_"):]
+            sources[current], components[current] = list(values[index::count]), []
+    if total is None or not sources:
+        raise BadInput(f"{path} lacks the output spectrum or its sources")
+    return frequency, total, sources, components
+
+
+def band_power(frequency, density, weight_period=None):
+    """Integral of density squared over the sweep, by trapezoids. With weight_period T the
+    density is weighted by 4 sin^2(pi f T), the reset's clearing of a current integrated from
+    the reset to the strobe, averaged exactly over each interval."""
+    def weight_integral(f):
+        return 2 * f - math.sin(2 * math.pi * f * weight_period) / (math.pi * weight_period)
+
+    power = 0.0
+    for index in range(1, len(frequency)):
+        f1, f2 = frequency[index - 1], frequency[index]
+        mean = (density[index - 1] ** 2 + density[index] ** 2) / 2
+        span_weight = (f2 - f1) if weight_period is None else weight_integral(f2) - weight_integral(f1)
+        power += mean * span_weight
+    return power
+
+
+def mos_lines(netlist, subckt):
+    """(instance, drain, gate, source) of every MOS in one subcircuit of a SPICE netlist."""
+    devices, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and "_lv_" in words[5]:
+            devices.append((words[0].lower(), words[1], words[2], words[3]))
+    return devices
+
+
+def noise_devices(netlist):
+    """Sources named by path: the written cell's sampling switches (MW and MB); the switches on
+    the summing nodes that are off in the transfer (the reset switches and the other cells'
+    read switches); and the other devices with a terminal on a summing node (the read cell's
+    switch and the input devices), whose gate and junction currents also reach it."""
+    sampling, off, touching = set(), set(), set()
+    written = (f"WRN{NOISE_WRITE}", f"BP{NOISE_WRITE}")
+    plates = tuple(f"xc{NOISE_WRITE}_pl{plate}" for plate in ("ap", "an", "bp", "bn"))
+    summing = ("SUMP", "SUMN")
+    for subckt, path in NOISE_PATHS.items():
+        devices = mos_lines(netlist, subckt)
+        if not devices:
+            raise BadInput(f"the netlist holds no MOS in {subckt}")
+        for name, drain, gate, source in devices:
+            channel, key = (drain, source), f"{path}.{name}."
+            if gate in written and any(node in plates for node in channel):
+                sampling.add(key)
+            if gate != f"RD{NOISE_READ}" and any(node in summing for node in channel):
+                off.add(key)
+            elif any(node in summing for node in (drain, gate, source)):
+                touching.add(key)
+    if len(sampling) != 4:
+        raise BadInput(f"found {len(sampling)} sampling switches of cell {NOISE_WRITE}, not 4")
+    if not off or not touching:
+        raise BadInput("found no off switch or no other device on the summing nodes")
+    return sampling, off, touching
+
+
+def matching(sources, paths):
+    found = {name for name in sources if any(path in name for path in paths)}
+    if len({path for path in paths if any(path in name for name in sources)}) != len(paths):
+        raise BadInput("a device of the netlist has no noise source in the run")
+    return found
+
+
+def noise(folder):
+    folder = Path(folder)
+    levels = read_levels(folder / "noise_levels.txt")
+    for name in ("kelvin", "follower_gain", "cf", "cs", "summing_cap", "reset_out"):
+        if name not in levels:
+            raise BadInput(f"noise_levels.txt lacks {name}")
+    if not (0.5 < levels["follower_gain"] < 1.5 and levels["kelvin"] > 200):
+        raise BadInput("noise: follower gain or temperature out of range")
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise BadInput(f"{netlist} is missing")
+    sampling_switches, off_switches, touching = noise_devices(netlist.read_text())
+
+    # sources and their sum must agree
+    spectra = {}
+    for name in ("sampling", "transfer"):
+        frequency, total, sources, components = read_raw(folder / f"{name}.raw")
+        whole = band_power(frequency, total)
+        parts = sum(band_power(frequency, density) for density in sources.values())
+        if not math.isclose(whole, parts, rel_tol=1e-3):
+            raise BadInput(f"{name}.raw: its sources add up to {parts:.4g} V^2, not {whole:.4g}")
+        spectra[name] = frequency, whole, sources, components
+    kt = BOLTZMANN * levels["kelvin"]
+    gain = levels["follower_gain"]        # the read's gain is one, Cs and Cf being equal units
+
+    # sampling: the switches at kT/C a side, the rest as .noise gives it
+    frequency, whole, sources, _ = spectra["sampling"]
+    switches = sum(band_power(frequency, sources[name]) for name in matching(sources, sampling_switches))
+    follower = whole - switches
+    sampling = 2 * kt / levels["cs"] + follower
+
+    # transfer: the reset clears the charge that currents into the summing nodes leave on Cf,
+    # so those are weighted; the amplifier's voltage noise and the read switch's channel are not
+    frequency, whole, sources, components = spectra["transfer"]
+    shares = {name: band_power(frequency, density) for name, density in sources.items()}
+    cleared = [(name, sources[name]) for name in matching(sources, off_switches)]
+    cleared += [(name, density) for name in matching(sources, touching)
+                for suffix, density in components[name] if suffix in CURRENTS]
+    for name, density in cleared:
+        shares[name] += band_power(frequency, density, RESET_TO_STROBE) - band_power(frequency, density)
+    transfer = whole + sum(shares.values()) - sum(band_power(frequency, density) for density in sources.values())
+    amplifier = sum(share for name, share in shares.items() if f"{OTA_PATH}." in name)
+
+    reset = levels["reset_out"] ** 2
+    figures = {"temperature_c": levels["kelvin"] - 273.15, "follower_gain": gain,
+               "cs_ff": 1e15 * levels["cs"], "cf_ff": 1e15 * levels["cf"],
+               "summing_ff": 1e15 * levels["summing_cap"],
+               "sampling_uv": 1e6 * math.sqrt(sampling) / gain, "follower_uv": 1e6 * math.sqrt(follower) / gain,
+               "reset_uv": 1e6 * math.sqrt(reset) / gain, "transfer_uv": 1e6 * math.sqrt(transfer) / gain,
+               "amp_uv": 1e6 * math.sqrt(amplifier) / gain}
+    figures["input_uv"] = 1e6 * math.sqrt(sampling + reset + transfer) / gain
+    return figures
+
+
 BENCHES = {"pedestal": pedestal, "ripple": ripple, "settle": settle_bench, "droop": droop, "startup": startup,
-           "overrange": overrange}
+           "overrange": overrange, "noise": noise}
 
 
 def main(argv):

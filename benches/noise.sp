@@ -1,202 +1,151 @@
-kursa input-referred differential noise estimate
+KURSA input-referred differential noise estimate
+.include benches/dut.inc
+.include tests/cases/noise_pattern.inc
 
-* SUPPLY AND REFERENCE
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-IREF VDD IREF 10u
-RREF VDD IREF 10Meg noisy=0
-VRST RST 0 0
-VRSTB RSTB 0 {vdd}
+* SUPPLY AND INPUT
+VSUP avdd 0 {vdd}
+VSHP shp_p 0 dc 0.2 ac 0.5
+VSHN shp_n 0 dc 0.2 ac 0.5 180
 
-* LEVELS
-XBIAS IREF IBB IB VCMS VRA VSR VDD VSS kursa_bias
+* PHASE
+* XFER high: the written cell on the write bus and the read cell on the summing bus.
+* XFER low: the reset.
+VXFER xfer 0 {vdd}
 
-* AMPLIFIER IN TRANSFER
-Xamp SUMP SUMN OUTP OUTN RST RSTB CMC VCMB VOCM IB VSR VDD VSS kursa_amp
-Xcmfb OUTP OUTN CMC VOCM VCMB RST RSTB VDD VSS kursa_cmfb
+* OUTPUT COMMON MODE
+* The CMFB's control node has no DC path in either phase, so this noiseless source holds the
+* output common mode at VOCM. It sees the common mode alone.
+BHOLD 0 xcol.cmc i=1m*((v(outp) + v(outn))/2 - v(xcol.vocm))
 
-* READ CELLS
-VRAP VRAPS VRA dc 0 ac 0.5
-VRAN VRANS VRA dc 0 ac 0.5 180
-RRAP VRAPS VRAP 100 noisy=0
-RRAN VRANS VRAN 100 noisy=0
-XRBP SUMP VDD PLATEBP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAP PLATEAP VDD VRAP VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XCP PLATEBP PLATEAP cap_cmim w=16.27u l=16.27u
-XRBN SUMN VDD PLATEBN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRAN PLATEAN VDD VRAN VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XCN PLATEBN PLATEAN cap_cmim w=16.27u l=16.27u
+* SUMMING NODES IN THE TRANSFER
+* The summing nodes float in the transfer. Each gets a DC path to VSR through an inductor,
+* which is open from a few Hz up, so the AC runs see them floating as the read does.
+RDCP xcol.sump dcp 10meg noisy=0
+LDCP dcp xcol.vsr 1e9
+RDCN xcol.sumn dcn 10meg noisy=0
+LDCN dcn xcol.vsr 1e9
 
-* BUS AND NEXT STAGE
-* The summing bus: 106 fF of wire, as extracted from the drawn array, and the other 31 cells'
-* read switches, off, with their plates B near VCMS
-CBUSP SUMP VSS 106f
-CBUSN SUMN VSS 106f
-XIDLEP SUMP VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
-XIDLEN SUMN VSS VCMS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=31
-XNEXTP OUTP VSS cap_cmim w=25.77u l=25.77u
-XNEXTN OUTN VSS cap_cmim w=25.77u l=25.77u
+* SUMMING NODE CAPACITANCE
+* Differential test current into the summing nodes, with the outputs held by 1 F in that run
+ISUMP 0 xcol.sump dc 0 ac 0
+ISUMN 0 xcol.sumn dc 0 ac 0 180
+CHOLDP outp 0 1e-18
+CHOLDN outn 0 1e-18
 
-* WRITE PATH
-* One written cell on each side of the bus, MW closed and MB holding plate B at VCMS
-VINS VINS 0 0.2
-VINP VINPS VINS dc 0 ac 0.5
-VINN VINNS VINS dc 0 ac 0.5 180
-RINP VINPS INP 100 noisy=0
-RINN VINNS INN 100 noisy=0
-Xbuffer INP INN WBP WBN IBB VDD VSS kursa_buffer
-XWP WBP VSS WAP WBP sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XWCP WAP WBBP cap_cmim w=16.27u l=16.27u
-XBP WBBP VDD VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XWN WBN VSS WAN WBN sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XWCN WAN WBBN cap_cmim w=16.27u l=16.27u
-XBN WBBN VDD VCMS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PROBES
+* The written cell's plate difference on each side, and the charge frozen on the summing
+* nodes when the reset opens, referred to the output through Cf. EQSUM's gain is set to
+* C_sum/Cf once C_sum is known.
+EWP samplep 0 xcol.xarr.xc16_plap xcol.xarr.xc16_plbp 1
+EWN samplen 0 xcol.xarr.xc16_plan xcol.xarr.xc16_plbn 1
+EQSUM qsum 0 xcol.sump xcol.sumn 1
+EQOUT qout 0 outp outn 1
 
-* THERMOMETER
-* The noise of a plain 1 MOhm resistor gives the bench temperature for the kT/C terms.
-ITH 0 THERMO dc 0 ac 0
-RTH THERMO 0 1Meg
+* CORNER CAPACITANCES
+* The feedback capacitor and the cell's two units, as the kit gives them at the corner
+VCF cftest 0 dc 0 ac 1
+XCF cftest 0 cap_cmim w=16.27u l=16.27u
+VCS cstest 0 dc 0 ac 1
+XCS1 cstest 0 cap_cmim w=11.49u l=11.49u
+XCS2 cstest 0 cap_cmim w=11.49u l=11.49u
 
-* DC STATE
-* The summing nodes and CMC hold their levels on capacitors alone. These noiseless
-* resistors give them DC paths, and HOLD is searched until the output common mode
-* sits at VOCM.
-RSUMP SUMP VSR 10Meg noisy=0
-RSUMN SUMN VSR 10Meg noisy=0
-RDCP SUMP OUTN 1G noisy=0
-RDCN SUMN OUTP 1G noisy=0
-VHOLD HOLD 0 0.4
-RHOLD HOLD CMC 10Meg noisy=0
+* TEMPERATURE
+BTEMP celsius 0 v=temper
 
-* RESET IN THE NOISE RUN
-* The reset clears the charge on Cf every read, so noise currents into the summing
-* nodes integrate only over a transfer (25 ns), as they would through a 50 ns RC.
-* The amplifier's voltage noise is not cleared and keeps its noise gain 1/beta down to
-* 10 kHz. Both hold when each Cf gets 125k and each summing node the resistance that
-* repeats the capacitive divider. They are opened (1e15) until the noise run, and the
-* blocking capacitors keep them out of the operating point.
-RCLEARP SUMP CLEARP 1e15 noisy=0
-CCLEARP CLEARP OUTN 1u
-RCLEARN SUMN CLEARN 1e15 noisy=0
-CCLEARN CLEARN OUTP 1u
-RDIVP SUMP DIVP 1e15 noisy=0
-CDIVP DIVP VSR 1u
-RDIVN SUMN DIVN 1e15 noisy=0
-CDIVN DIVN VSR 1u
+* SOLVER
+* KLU does not run .noise. With Sparse's default pivoting every operating point went
+* through gmin stepping, about 30 s each.
+.options noopiter pivrel=1e-2
 
 .control
 set num_threads=1
-save none
-
-* OPERATING POINT
-save v(outp) v(outn) v(vocm)
-let lo = 0.0
-let hi = 1.0
-let hold = 0
-repeat 30
-  let hold = (lo + hi)/2
-  alter VHOLD dc = $&hold
-  op
-  if ( (v(outp) + v(outn))/2 > v(vocm) )
-    let lo = hold
-  else
-    let hi = hold
-  end
-end
 set failed = 0
 
-* TEMPERATURE
-save all
-set kelvin = -1
-destroy all
-noise v(thermo) ITH lin 2 1k 2k
-if ( length(onoise_total) = 1 )
-  let kelvin = onoise_total^2/(4*1.380649e-23*1e6*1e3)
-  set kelvin = "$&kelvin"
+* OPERATING POINT OF THE TRANSFER
+* A probe on a net that the extracted array lacks would read 0 V, so each plate A must sit at
+* its write bus and each plate B at VCMS.
+op
+let kelvin = v(celsius) + 273.15
+set kelvin = "$&kelvin"
+let plate_a_error = abs(v(xcol.xarr.xc16_plap) - v(xcol.wbp)) + abs(v(xcol.xarr.xc16_plan) - v(xcol.wbn))
+let plate_b_error = abs(v(xcol.xarr.xc16_plbp) - v(xcol.vcms)) + abs(v(xcol.xarr.xc16_plbn) - v(xcol.vcms))
+let vcms = v(xcol.vcms)
+if ( plate_a_error > 1m or plate_b_error > 1m or vcms < 0.1 )
+  echo "error: written cell's plates not found at the bus and VCMS"
+  set failed = 1
 end
-if ( $kelvin < 0 )
-  echo "error: thermometer noise missing"
+if ( v(xcol.rd15) lt 0.9*v(avdd) or v(xcol.rst) gt 0.1*v(avdd) )
+  echo "error: read cell's RD open or RST closed in the transfer"
   set failed = 1
 end
 
-* GAINS
-save v(outp) v(outn) v(wbp) v(wbn)
+* GAINS AND CAPACITANCES
 ac lin 1 1Meg 1Meg
-let closed_gain = mag(v(outp) - v(outn))
-let follower_gain = mag(v(wbp) - v(wbn))
-set closed_gain = "$&closed_gain"
+let follower_gain = mag(v(xcol.wbp) - v(xcol.wbn))
+let cf = abs(imag(i(vcf)))/(2*pi*1Meg)
+let cs = abs(imag(i(vcs)))/(2*pi*1Meg)
 set follower_gain = "$&follower_gain"
+set cf = "$&cf"
+set cs = "$&cs"
 
-* SUMMING NODE AT RESET
-* Bus wire 106 fF, amplifier wire 10 fF, the idle read switches' drain junctions and gate
-* overlaps, and the input device's gate
-let idle_cap = @n.xidlep.nsg13_lv_nmos[cjd] + @n.xidlep.nsg13_lv_nmos[cgdol]
-let summing_cap = 116f + idle_cap + @n.xamp.xota.xp1.nsg13_lv_pmos[cgg]
+* SAMPLING AND TRANSFER
+* Every device's share is kept (ptspersum) for the measurement, which takes the sampling
+* switches at kT/C and weights the currents of the off switches on the summing nodes.
+noise v(samplep,samplen) VSHP dec 20 10k 100G 1
+setplot previous
+write sampling.raw
+noise v(outp,outn) VSHP dec 20 10k 100G 1
+setplot previous
+write transfer.raw
+
+* OPERATING POINT OF THE RESET
+alter VXFER dc=0
+op
+if ( v(xcol.rst) lt 0.9*v(avdd) or v(xcol.rd15) gt 0.1*v(avdd) )
+  echo "error: RST open or the read cell's RD closed in the reset"
+  set failed = 1
+end
+
+* SUMMING NODE CAPACITANCE AT RESET
+alter CHOLDP c=1
+alter CHOLDN c=1
+alter ISUMP acmag=1
+alter ISUMN acmag=1
+alter VSHP acmag=0
+alter VSHN acmag=0
+ac lin 1 1Meg 1Meg
+let summing_cap = imag(1/v(xcol.sump))/(2*pi*1Meg)
 set summing_cap = "$&summing_cap"
+alter CHOLDP c=1e-18
+alter CHOLDN c=1e-18
+alter ISUMP acmag=0
+alter ISUMN acmag=0
+alter VSHP acmag=0.5
+alter VSHN acmag=0.5
 
-* AMPLIFIER AND READ SWITCHES
-* The reset does not auto-zero the amplifier, so its noise is integrated from 10 kHz.
-let clear_r = 50n/400f
-let divider_r = clear_r*400f/(400f + $summing_cap)
-alter RCLEARP = $&clear_r
-alter RCLEARN = $&clear_r
-alter RDIVP = $&divider_r
-alter RDIVN = $&divider_r
-save all
-set amp_out = -1
-destroy all
-noise v(outp,outn) VRAP dec 20 10k 10G
+* CHARGE FROZEN AT RESET
+* (C_sum V_sum - Cf V_out)/Cf, P less N, over the whole band
+let ratio = $summing_cap/$cf
+alter EQSUM gain=$&ratio
+set reset_out = -1
+noise v(qsum,qout) VSHP dec 20 10k 100G
 if ( length(onoise_total) = 1 )
-  let amp_out = onoise_total
-  set amp_out = "$&amp_out"
+  let reset_out = onoise_total
+  set reset_out = "$&reset_out"
 end
-
-* FOLLOWER ON THE WRITTEN CELL
-* The cell samples the bus through the follower output resistance and MW, so the
-* follower noise is integrated up to the noise bandwidth 1/(4 R C) of that path.
-let write_r = 1/@n.xbuffer.xsfp.nsg13_lv_pmos[gm] + 1/@n.xwp.nsg13_lv_pmos[gds]
-let write_bw = 1/(4*400f*write_r)
-set write_bw = "$&write_bw"
-set follower_out = -1
-destroy all
-noise v(wbp,wbn) VINP dec 20 10k $write_bw
-if ( length(onoise_total) = 1 )
-  let follower_out = onoise_total
-  set follower_out = "$&follower_out"
-end
-
-* KT/C TERMS AND SUM
-* Every term is referred to the follower's input through both gains.
-if ( $amp_out < 0 or $follower_out < 0 )
-  echo "error: a noise analysis returned nothing"
+if ( $reset_out < 0 )
+  echo "error: reset noise analysis returned nothing"
   set failed = 1
 end
-if ( $closed_gain < 0.5 or $follower_gain < 0.5 )
-  echo "error: gains out of range"
-  set failed = 1
-end
+
+* FIGURES FOR THE MEASUREMENT
 if ( $failed = 0 )
-  let boltzmann = 1.380649e-23
-  let kt = boltzmann*$kelvin
-  let input_gain = $closed_gain*$follower_gain
-  let sampling_uv = 1e6*sqrt(2*kt/400f)/$follower_gain
-  let reset_uv = 1e6*sqrt(2*kt*(400f + $summing_cap))/400f/input_gain
-  let amp_uv = 1e6*$amp_out/input_gain
-  let follower_uv = 1e6*$follower_out/$follower_gain
-  let input_uv = sqrt(sampling_uv^2 + reset_uv^2 + amp_uv^2 + follower_uv^2)
-  let temperature_c = $kelvin - 273.15
-  let summing_ff = $summing_cap*1e15
-  let write_bw_mhz = $write_bw/1e6
-  echo "temperature_c = $&temperature_c"
-  echo "closed_gain = $closed_gain"
-  echo "follower_gain = $follower_gain"
-  echo "summing_ff = $&summing_ff"
-  echo "write_bw_mhz = $&write_bw_mhz"
-  echo "sampling_uv = $&sampling_uv"
-  echo "reset_uv = $&reset_uv"
-  echo "amp_uv = $&amp_uv"
-  echo "follower_uv = $&follower_uv"
-  echo "input_uv = $&input_uv"
+  echo "kelvin = $kelvin" > noise_levels.txt
+  echo "follower_gain = $follower_gain" >> noise_levels.txt
+  echo "cf = $cf" >> noise_levels.txt
+  echo "cs = $cs" >> noise_levels.txt
+  echo "summing_cap = $summing_cap" >> noise_levels.txt
+  echo "reset_out = $reset_out" >> noise_levels.txt
 end
 .endc
 .end

@@ -1,9 +1,10 @@
 CROSSINGS_CONFIG  := crossings/kursa_crossings.toml
-CROSSINGS_CORNERS := x_ss_cold_tm,x_ff_hot_lv,x_ss_cold_bcs,x_ff_hot_wcs
+CROSSINGS_CORNERS := x_ss_cold_tm,x_ff_hot_lv,x_ff_hot_lv_bcs,x_ss_cold_bcs,x_ff_hot_wcs
 CROSSINGS_OUT     := build/crossings
 
-# Each block's shortest bench; the amplifier has two, loop and headroom.
-CROSSINGS_BENCHES := drivers buffer bias loop headroom settle
+# Each block's shortest bench; the amplifier has two, loop and headroom, and the read path
+# two, settle and noise.
+CROSSINGS_BENCHES := drivers buffer bias loop headroom settle noise
 
 .PHONY: crossings
 

@@ -427,6 +427,26 @@ Noise bench on a 300 fF summing bus
    capacitance for the reset kT/C term is read from the devices (240 fF in all). The
    estimate at ff_hot fell from 401.7 to 386.8 uV.
 
+Noise estimate on nominal capacitances
+   The noise bench read 376 uV at ff_hot with a lumped read path. It took Cs and Cf at
+   400 fF at every corner, where the kit's cap_cmim of that size is 360 fF at ff_hot. It
+   built the summing node's capacitance from PSP's operating-point values, 194.5 fF, while
+   the input device's cgg reads 28 fF against 94 fF from an AC run, and the column's summing
+   node carries 278 fF besides Cf. Its reset term was kT/C alone, although the output short
+   opens with RST and the output noise at that instant is frozen into the summing-node charge
+   through Cf. The bench was also not among the crossings, whose fast, hot, low-supply case
+   is its worst.
+
+   The bench now runs the whole column with the extracted array and every gate line at a
+   static level. It measures Cs, Cf and the summing node's capacitance at the corner by AC,
+   takes the reset term as .noise of (C_sum V_sum - Cf V_out)/Cf with RST closed, and weights
+   the currents into the summing nodes by 4 sin^2(pi f T) from RST opening to the strobe,
+   because the reset clears them: the off switches there and the gate leakage and junction
+   currents of the read switch and the input devices. The read switch's channel noise reaches
+   the output through the cell's capacitor and is not weighted. The bench runs at the
+   crossing ff, 1.08 V, 85 C with best-case passives as well. On the landed circuit it reads
+   418.4 uV at ff_hot, 401.2 uV at fs_hot and 423.3 uV at that crossing.
+
 Read settling at ss_cold
    A full-scale read at ss_cold settles slowest, because the low output leaves the NMOS
    cascodes without headroom (see the cascode headroom entry). Recorded attempts, each as the

@@ -469,3 +469,154 @@ def test_settle_short_transfer_fails(tmp_path):
     write_table(tmp_path / "settle.dat", SETTLE_NAMES, rows)
     with pytest.raises(measure.BadInput, match="transfer on rd0 ended"):
         measure.settle_transfer(tmp_path)
+
+
+# NOISE
+def write_raw(path, frequency, sources, total=None, components=None):
+    """A binary ngspice raw file of a noise run with ptspersum: each source, then its
+    components under suffixes (by default a flicker part at twice its density, which the
+    measurement must leave out)."""
+    components = components or {}
+    if total is None:
+        total = [math.sqrt(sum(density[i] ** 2 for density in sources.values())) for i in range(len(frequency))]
+    names = [("frequency", frequency), ("inoise_spectrum", total)]
+    for name, density in sources.items():
+        names.append((f"onoise_{name}", density))
+        names += [(f"onoise_{name}_{suffix}", part) for suffix, part in components.get(name, [("flicker", [2 * d for d in density])])]
+    names.append(("onoise_spectrum", total))
+    head = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    head += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(names)]
+    values = measure.array("d", [column[point] for point in range(len(frequency)) for _, column in names])
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + values.tobytes())
+
+
+def log_sweep(start=1e4, stop=1e11, per_decade=20):
+    decades = round(math.log10(stop / start))
+    return [start * 10 ** (index / per_decade) for index in range(decades * per_decade + 1)]
+
+
+NOISE_NETLIST = """\
+.subckt kursa_array WBP WBN SUMP SUMN VCMS VRA VDD VSS
+X1 xc16_plap WRN16 WBP WBP sg13_lv_pmos w=10u l=0.3u
+X2 WBN WRN16 xc16_plan WBN sg13_lv_pmos w=10u l=0.3u
+X3 xc16_plbp BP16 VCMS VSS sg13_lv_nmos w=4u l=0.13u
+X4 VCMS BP16 xc16_plbn VSS sg13_lv_nmos w=4u l=0.13u
+X5 xc16_plap WR16 xc16_plap xc16_plap sg13_lv_pmos w=5u l=0.3u
+X6 xc15_plbp RD15 SUMP VSS sg13_lv_nmos w=2u l=0.13u
+X7 SUMN RD3 xc3_plbn VSS sg13_lv_nmos w=2u l=0.13u
+X8 xc15_plbp xc15_plap cap_cmim l=11.49u w=11.49u
+.ends kursa_array
+.subckt kursa_amp_feedback SUMP SUMN OUTP OUTN RST RSTB VSR VDD VSS
+XRSP SUMP RST VSR VSS sg13_lv_nmos w=2u l=0.13u
+XRON OUTP RST OUTN VSS sg13_lv_nmos w=10u l=0.5u
+.ends kursa_amp_feedback
+.subckt kursa_ota SUMP SUMN OUTP OUTN CMC VCMB VOCM IB VDD VSS
+XP1 FN SUMP TAIL TAIL sg13_lv_pmos w=8u l=0.13u m=8
+XNC1 FN CMC VSS VSS sg13_lv_nmos w=3u l=0.5u m=26
+.ends kursa_ota
+"""
+
+
+def write_noise(folder, scale=1.0, reset_out=200e-6, netlist=NOISE_NETLIST):
+    """Flat densities but for the idle read switch, whose current integrates on Cf (1/f)."""
+    frequency = log_sweep()
+    flat = [1e-8 * scale] * len(frequency)
+    write_raw(folder / "sampling.raw", frequency, {
+        "n.xcol.xarr.x1.nsg13_lv_pmos": flat, "n.xcol.xarr.x2.nsg13_lv_pmos": flat,
+        "n.xcol.xarr.x3.nsg13_lv_nmos": flat, "n.xcol.xarr.x4.nsg13_lv_nmos": flat,
+        "n.xcol.xbuf.xsfp.nsg13_lv_pmos": [2e-9 * scale] * len(frequency)})
+    gate = [scale / f for f in frequency]                     # the input device's gate current
+    channel = [3e-9 * scale] * len(frequency)
+    write_raw(folder / "transfer.raw", frequency, {
+        "n.xcol.xamp.xota.xp1.nsg13_lv_pmos": [math.hypot(a, b) for a, b in zip(channel, gate)],
+        "n.xcol.xamp.xota.xnc1.nsg13_lv_nmos": [4e-9 * scale] * len(frequency),
+        "n.xcol.xarr.x6.nsg13_lv_nmos": [1e-9 * scale] * len(frequency),
+        "n.xcol.xarr.x7.nsg13_lv_nmos": [scale / f for f in frequency],
+        "n.xcol.xamp.xfeedback.xrsp.nsg13_lv_nmos": [scale / f for f in frequency]},
+        components={"n.xcol.xamp.xota.xp1.nsg13_lv_pmos": [("idid", channel), ("igs", gate)]})
+    (folder / "noise_levels.txt").write_text(
+        f"kelvin = 300\nfollower_gain = 0.98\ncf = 4e-13\ncs = 4e-13\nsumming_cap = 6.4e-13\nreset_out = {reset_out}\n")
+    (folder / "cells.spice").write_text(netlist)
+    return frequency
+
+
+def weighted_power(frequency, density, period, steps=200000):
+    """The same integral on a fine linear grid, as an independent check."""
+    total, start, stop = 0.0, frequency[0], frequency[-1]
+    width = (stop - start) / steps
+    for index in range(steps):
+        f = start + (index + 0.5) * width
+        total += density(f) ** 2 * 4 * math.sin(math.pi * f * period) ** 2 * width
+    return total
+
+
+def test_band_power_of_a_flat_density():
+    frequency = log_sweep(1e3, 1e9)
+    assert measure.band_power(frequency, [1e-8] * len(frequency)) == pytest.approx(1e-16 * (1e9 - 1e3))
+
+
+def test_weighted_band_power_clears_a_slow_current_and_doubles_a_fast_one():
+    period = 23.7e-9
+    slow = log_sweep(1e4, 1e6, 200)
+    current = [1e-4 / f for f in slow]
+    got = measure.band_power(slow, current, period)
+    assert got == pytest.approx(weighted_power(slow, lambda f: 1e-4 / f, period), rel=1e-3)
+    assert got < 1e-3 * measure.band_power(slow, current)
+    fast = log_sweep(1e10, 1e11)
+    flat = [1e-8] * len(fast)
+    assert measure.band_power(fast, flat, period) == pytest.approx(2 * measure.band_power(fast, flat), rel=1e-3)
+
+
+def test_noise_terms_of_a_known_run(tmp_path):
+    frequency = write_noise(tmp_path)
+    band, kt, gain, period = frequency[-1] - frequency[0], 1.380649e-23 * 300, 0.98, 23.7e-9
+    sampling = 2 * kt / 4e-13 + 4e-18 * band                 # the four switches at kT/C instead
+    current = weighted_power(frequency, lambda f: 1 / f, period)
+    amplifier = (9e-18 + 16e-18) * band + current
+    transfer = amplifier + 1e-18 * band + 2 * current
+    figures = measure.noise(tmp_path)
+    assert figures["sampling_uv"] == pytest.approx(1e6 * math.sqrt(sampling) / gain, rel=1e-3)
+    assert figures["follower_uv"] == pytest.approx(1e6 * 2e-9 * math.sqrt(band) / gain, rel=1e-6)
+    assert figures["transfer_uv"] == pytest.approx(1e6 * math.sqrt(transfer) / gain, rel=1e-2)
+    assert figures["amp_uv"] == pytest.approx(1e6 * math.sqrt(amplifier) / gain, rel=1e-2)
+    assert figures["reset_uv"] == pytest.approx(200 / gain)
+    assert figures["input_uv"] == pytest.approx(1e6 * math.sqrt(sampling + transfer + 4e-8) / gain, rel=1e-2)
+
+
+def test_noise_grows_with_every_term(tmp_path):
+    write_noise(tmp_path)
+    base = measure.noise(tmp_path)["input_uv"]
+    write_noise(tmp_path, reset_out=400e-6)
+    assert measure.noise(tmp_path)["input_uv"] > base
+    write_noise(tmp_path, scale=2.0)
+    assert measure.noise(tmp_path)["input_uv"] > base
+
+
+def test_noise_sources_must_add_up(tmp_path):
+    frequency = write_noise(tmp_path)
+    write_raw(tmp_path / "transfer.raw", frequency, {"n.xcol.xamp.xota.xp1.nsg13_lv_pmos": [3e-9] * len(frequency)},
+              total=[4e-9] * len(frequency))
+    with pytest.raises(measure.BadInput, match="add up"):
+        measure.noise(tmp_path)
+
+
+def test_noise_needs_the_written_cells_switches(tmp_path):
+    write_noise(tmp_path, netlist=NOISE_NETLIST.replace("WRN16", "WRN17"))
+    with pytest.raises(measure.BadInput, match="sampling switches"):
+        measure.noise(tmp_path)
+
+
+def test_noise_missing_or_garbled_input_fails(tmp_path):
+    write_noise(tmp_path)
+    (tmp_path / "sampling.raw").write_bytes((tmp_path / "sampling.raw").read_bytes()[:-8])
+    with pytest.raises(measure.BadInput, match="bytes"):
+        measure.noise(tmp_path)
+    write_noise(tmp_path)
+    (tmp_path / "noise_levels.txt").write_text("kelvin = 300\nfollower_gain = x\n")
+    with pytest.raises(measure.BadInput, match="numeric"):
+        measure.noise(tmp_path)
+    write_noise(tmp_path)
+    (tmp_path / "transfer.raw").unlink()
+    with pytest.raises(measure.BadInput, match="missing"):
+        measure.noise(tmp_path)
