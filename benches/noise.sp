@@ -18,8 +18,8 @@ VXFER xfer 0 {vdd}
 BHOLD 0 xcol.cmc i=1m*((v(outp) + v(outn))/2 - v(xcol.vocm))
 
 * SUMMING NODES IN THE TRANSFER
-* The summing nodes float in the transfer. Each gets a DC path to VSR through an inductor,
-* which is open from a few Hz up, so the AC runs see them floating as the read does.
+* The summing nodes float in the transfer. Each gets a DC path to VSR through 1 GH, six
+* decades above the node's own impedance from 10 kHz up, so the AC runs see them floating.
 RDCP xcol.sump dcp 10meg noisy=0
 LDCP dcp xcol.vsr 1e9
 RDCN xcol.sumn dcn 10meg noisy=0
@@ -33,9 +33,10 @@ CHOLDP outp 0 1e-18
 CHOLDN outn 0 1e-18
 
 * PROBES
-* The written cell's plate difference on each side, and the charge frozen on the summing
-* nodes when the reset opens, referred to the output through Cf. EQSUM's gain is set to
-* C_sum/Cf once C_sum is known.
+* Cell 16 is written and cell 15 read (tests/cases/noise_pattern.inc). The written cell's
+* plate difference on each side, and the charge frozen on the summing nodes when the reset
+* opens, referred to the output through Cf. EQSUM's gain is set to C_sum/Cf once C_sum is
+* known.
 EWP samplep 0 xcol.xarr.xc16_plap xcol.xarr.xc16_plbp 1
 EWN samplen 0 xcol.xarr.xc16_plan xcol.xarr.xc16_plbn 1
 EQSUM qsum 0 xcol.sump xcol.sumn 1

@@ -13,8 +13,64 @@ iteration costs about 11 ms whether the devices move or not. The extracted array
 dummy-cell transistors and 2,828 capacitors, which cost about 20% more a run. A clock period with its edges
 takes about 73 time points in the pedestal bench and 128 in the column bench at the
 configuration's control, at about 4.5 iterations a point, so a microsecond of 40 MHz
-operation costs three to six minutes of one core. The figures below come from the run named
-in the README's results.
+operation costs three to six minutes of one core. The figures below come from the runs named
+in them.
+
+Sign-off run of commit 26a34ac
+------------------------------
+
+``signoff run signoff/kursa_array.toml`` and ``signoff run signoff/kursa.toml`` on the sources
+of commit 26a34ac, whose noise bench simulates the whole column, took 42.3 minutes on this
+8-core host with a user time of 251.4 core-minutes; the four planted faults took 244 s of it.
+The circuit is that of commit c6cc53b, and every figure but the noise rows came out the same.
+The same benches took about 1.5 times their minutes in the whole run of 9d570f9 (pedestal
+48.5 against 36.6 minutes, ripple 41.7 against 34.6), so this host is slower than the one of
+that run, and the noise bench adds about 4 minutes of its own. Minutes of each bench, summed
+over corners and samples, from its command file to the last file that it wrote:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - pedestal
+     - 15
+     - 48.5
+   * - ripple
+     - 15
+     - 41.7
+   * - startup
+     - 5
+     - 33.0
+   * - column
+     - 5
+     - 30.6
+   * - droop
+     - 5
+     - 25.3
+   * - flow, one core
+     - 1
+     - 15.5
+   * - overrange
+     - 5
+     - 13.5
+   * - settle
+     - 5
+     - 12.3
+   * - model, three ngspice runs side by side
+     - 1
+     - 6.3
+   * - noise, whole column
+     - 5
+     - 5.5
+   * - loop, drivers, headroom, logic, buffer, cellcm
+     - 26
+     - 7.1
+
+The noise bench runs three operating points of the column with Sparse (KLU does not run
+.noise) and three noise sweeps of 141 points, about 66 s a corner here, against 16 s for the
+lumped bench before it.
 
 Whole run of commit 9d570f9
 ---------------------------

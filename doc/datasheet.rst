@@ -241,15 +241,17 @@ stands in signoff/pending with its reason.
 .. include:: datasheet_figures.rst
 
 Rows over their limits: ripple_error reads 0.87 to 0.98 mV at ff_hot and 0.99 to 1.34 mV at
-the other corners over its three samples, and noise_margin, the amplifier's own 360 uV, reads
-365 and 376 uV at fs_hot and ff_hot; both stand in signoff/pending with their attempts in
+the other corners over its three samples. The noise estimate reads 418.4 uV at ff_hot and
+401.2 uV at fs_hot, over the specification's 400 uV, and 423.3 uV at ff, 1.08 V, 85 C with
+best-case passives (doc/crossings.rst), so noise and noise_margin, the amplifier's own
+360 uV, are over as well. All three stand in signoff/pending with their attempts in
 design_notes.rst. power and power_margin are rows at tt alone, and so are the model's
 agreement and the column gain; doc/model_records.rst gives the model at the other corners.
 The logic's and the flow's rows have no analog corner.
 
 Figures not in the table: the array's P-to-N difference of a cell's effective sampling
 capacitance is 0.0007 to 0.0009% (limit 0.02%, extracted array, array configuration run on
-the sources of c6cc53b), and the power of the logic is given under "Logic implementation".
+the sources of 26a34ac), and the power of the logic is given under "Logic implementation".
 
 .. image:: column_transfer.png
 

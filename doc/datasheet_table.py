@@ -9,7 +9,7 @@ USAGE = "usage: datasheet_table.py OUT.rst RUN=VALUES.csv [RUN=VALUES.csv ...]"
 # others hold blocks that stay schematics. The model's rows compare it with the extracted
 # column, and the logic's and the flow's come from Icarus and OpenROAD.
 EXTRACTED = {"pedestal_rms", "pedestal_rms_stretch", "ripple_error", "inl", "settling", "settling_margin", "droop",
-             "power", "power_margin", "column_tt", "column", "startup", "overrange"}
+             "power", "power_margin", "column_tt", "column", "startup", "overrange", "noise", "noise_margin"}
 MODEL = {"model_agreement", "column_gain"}
 LOGIC = {"logic_bench", "logic_reset"}
 FLOW = {"flow_setup_slack", "flow_hold_slack", "flow_violations"}

@@ -194,9 +194,11 @@ Folding nodes held at the folding sources' Vdsat
      settling 0.018% at fs_hot. An input pair 0.18 um long instead of 0.13 um read 381 uV,
      its gate capacitance adding to the summing node.
 
-   The amplifier's term stays 257 to 264 uV at ff_hot, most of it from the input pair
-   (121 uV a device, about equal parts thermal and flicker noise), the folding sources (88 uV)
-   and the loads (67 uV), so the 360 uV asked for at every corner is not reached.
+   The noise figures above are from the noise bench of that time, on nominal capacitances
+   (see "Noise estimate on nominal capacitances"). The amplifier's term stayed 257 to 264 uV
+   at ff_hot, most of it from the input pair (121 uV a device, about equal parts thermal and
+   flicker noise), the folding sources (88 uV) and the loads (67 uV), so the 360 uV asked for
+   at every corner is not reached.
 
 Boost source held by a follower
    A PMOS follower on FREF first held the boost stages' shared source. It carried the
@@ -294,10 +296,12 @@ Outputs outside the cascodes' range at the slow corners
 Noise of currents integrating on Cf
    Integrated from 10 kHz, the noise bench's DC paths gave the amplifier a noise gain near 100
    below 20 kHz. They also let leakage noise from the off reset switch and the read-switch
-   gates integrate on Cf. The reset clears that charge every read, so in the noise run each Cf
-   gets 125 kOhm (a 50 ns time constant, the same variance as 25 ns of integration). Each
-   summing node gets the resistance that repeats the capacitive divider, so the amplifier's
-   own voltage noise keeps a noise gain of 1/beta down to 10 kHz.
+   gates integrate on Cf. The reset clears that charge every read. The noise run first gave
+   each Cf 125 kOhm (a 50 ns time constant, the same variance as 25 ns of integration) and
+   each summing node the resistance that repeats the capacitive divider. The bench now leaves
+   the summing nodes floating in its AC runs, with their DC path through an inductor, and
+   weights those currents by the reset's clearing instead (see "Noise estimate on nominal
+   capacitances").
 
 Loop and noise benches on ideal levels
    Both benches used ideal VSR, VOCM and VRA sources and bench currents, which differ from
@@ -444,8 +448,43 @@ Noise estimate on nominal capacitances
    because the reset clears them: the off switches there and the gate leakage and junction
    currents of the read switch and the input devices. The read switch's channel noise reaches
    the output through the cell's capacitor and is not weighted. The bench runs at the
-   crossing ff, 1.08 V, 85 C with best-case passives as well. On the landed circuit it reads
-   418.4 uV at ff_hot, 401.2 uV at fs_hot and 423.3 uV at that crossing.
+   crossing ff, 1.08 V, 85 C with best-case passives as well. On the amplifier of commit
+   c6cc53b it read 418.4 uV at ff_hot, 401.2 uV at fs_hot and 423.3 uV at that crossing.
+
+   At the crossing the reset term was 255.5 uV, of which the reset switches' kT C_sum/Cf^2
+   gave 223 uV and the output short with the amplifier's noise current through it the rest,
+   and the transfer term 276.8 uV. The amplifier's thermal noise at the output goes as kT over
+   its load and the feedback factor, whatever its current. Attempts, each as the noise bench
+   at the crossing (single runs, extracted array):
+
+   - Input pair of 6, 10 and 12 fingers instead of 8: 425.7, 423.8 and 425.6 uV. The pair's
+     gate capacitance on the summing node and its flicker noise balance near 8 to 10.
+   - PMOS cascodes 0.3 um long at the same Vdsat: 425.1 uV.
+   - Bus capacitors of 1.6 pF instead of 1.35 pF: 422.7 uV.
+   - 200 fF on each boost output instead of 100 fF: 420.8 uV.
+   - Output short of two and four times the conductance: 414.6 and 408.7 uV.
+   - 200 fF more on each output: 415.3 uV, settling at ss_cold 0.126%.
+   - Summing buses on Metal5, above their Metal4 neighbours: 93.3 fF of wire against
+     105.6 fF and 421.1 uV, but the third mismatch sample of ripple_error at tt rose from
+     1.07 to 1.22 mV. Rejected.
+   - Output short of four times the conductance (RST and RSTB drivers three to four times
+     wider), 200 fF on each boost output and 400 fF on each output: 394.0 uV, 392.2 uV at
+     ff_hot, settling at ss_cold 0.113%, ripple_error at tt 1.09 mV. Rejected: the in-range
+     read after the overrange bench's pulse sat 5.6 mV (fs_hot) and 7.9 mV (ss_cold) from
+     VOCM, so the measurement rejected it, and at ss_cold the column bench's operating point
+     and two pedestal samples failed (transient operating point, then "timestep too small").
+     Of the three alone, only the 400 fF to ground took the overrange read past 5 mV
+     (+5.1 mV at ss_cold), where the landed amplifier's read sits about 4 mV from VOCM.
+   - The same with two 100 fF capacitors between the outputs instead, the same differential
+     load with the common mode unloaded: 394.0 uV, but the overrange read +8.3 mV at ss_cold and a
+     pedestal sample's operating point failed there. With the short unchanged, the
+     capacitors between the outputs alone failed one pedestal sample at ss_cold with
+     "timestep too small" at a write, so those runs sit close to ngspice's time-step limit
+     at ss_cold with the pedestal bench's loose tolerances.
+
+   The noise row stays open at 418.4 uV (ff_hot) and 423.3 uV at the crossing. Closing it
+   needs the output levers, so the overdriven read's common-mode recovery at ss_cold comes
+   first.
 
 Read settling at ss_cold
    A full-scale read at ss_cold settles slowest, because the low output leaves the NMOS

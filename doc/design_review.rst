@@ -254,7 +254,7 @@ ripple and CI cases (D2, D3, D4, E3, E4) are still open and listed in signoff/pe
        tried. Not closed: the amplifier's own input pair, folding sources and loads give
        about 257 uV at ff_hot.
      - noise at every corner (rows noise, 400 uV, and noise_margin, 360 uV).
-     - input_uv 376.0 (ff_hot), 365.3 (fs_hot), 335.1 (tt); noise_margin on signoff/pending
+     - input_uv 376.0 (ff_hot) on nominal capacitances; see N1
    * - D6
      - Back-to-back reads at twice full scale left the amplifier slewing through the next
        in-range read at ss_cold.
@@ -297,3 +297,9 @@ ripple and CI cases (D2, D3, D4, E3, E4) are still open and listed in signoff/pe
        cascodes' range, filtered with 250 ns.
      - headroom at every corner; startup (row startup).
      - NMOS and PMOS cascode margins within 8 mV of each other at fs_hot; startup 1.06 us (ss_cold)
+   * - N1
+     - Noise 418 uV at ff_hot on the corner's capacitances with the charge frozen at reset.
+     - minor
+     - Whole-column noise bench; three recorded attempts broke other rows.
+     - noise; crossing ff, 1.08 V, 85 C.
+     - 423.3 uV (crossing); signoff/pending

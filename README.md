@@ -26,18 +26,17 @@ sides share one BP, WR and RD line, so injection and supply noise stay common mo
 
 ## Results
 
-The figures below come from single-bench runs of commit c6cc53b: every bench that has a row,
-run once at each locked corner with `signoff sim` (three mismatch samples where the row takes
-them), plus `signoff run signoff/kursa_array.toml` on the same sources. The logic and flow
-rows, whose sources did not change, are from the whole run of 38e302b, one `.ci/run` from a
-fresh clone. The whole run of 9d570f9 (31.3 minutes, 180.1 core-minutes, doc/ci_budget.rst)
-gave every one of these figures again, to the last digit printed. The "Before" column gives the whole run of 38e302b, with the first cut's
-amplifier. In the source column, "extracted array" means the bench simulated kursa_array as
-extracted from its layout (Magic, capacitance only) with the other blocks as schematics with
-estimated wire loads and junction areas; "schematic" means a bench of blocks that stay
-schematics; "model" means the real-number model against a short transistor column with the
-extracted array. doc/datasheet.rst gives every row's minimum, typical and maximum over the
-corners.
+The figures below come from `signoff run signoff/kursa_array.toml` and `signoff run
+signoff/kursa.toml` on the sources of commit 26a34ac (42.3 minutes, 251.4 core-minutes on this
+host, doc/ci_budget.rst). Its circuit is that of commit c6cc53b, and every figure but the noise
+rows equals the single-bench runs of c6cc53b and the whole run of 9d570f9 to the last digit
+printed. The noise rows come from the noise bench on the column's own capacitances. The
+"Before" column gives the whole run of 38e302b, with the first cut's amplifier. In the source
+column, "extracted array" means the bench simulated kursa_array as extracted from its layout
+(Magic, capacitance only) with the other blocks as schematics with estimated wire loads and
+junction areas; "schematic" means a bench of blocks that stay schematics; "model" means the
+real-number model against a short transistor column with the extracted array. doc/datasheet.rst
+gives every row's minimum, typical and maximum over the corners.
 
 | Row | Limit | tt | Worst corner | Before, 38e302b | Source | Status |
 |---|---|---|---|---|---|---|
@@ -49,8 +48,8 @@ corners.
 | Read settling, designed margin | 0.16% | 0.009% | 0.117% (ss_cold) | | extracted array | met |
 | Read settling at the strobe, 21.5 to 23.0 ns after RD | | 0.001% | 0.084% (ss_cold) | 0.21% (ss_cold) | extracted array | printed |
 | Droop over 1 us at 85 C | 1 mV | 0.83 mV | 0.92 mV (fs_hot) | 1.41 mV (ss_cold) | extracted array | met |
-| Input-referred noise, .noise and kT/C estimate | 400 uV | 335 uV | 376 uV (ff_hot) | 388 uV (ff_hot) | schematic, summing bus at the extracted 106 fF | met |
-| Noise, designed margin | 360 uV | 335 uV | 376 uV (ff_hot), 365 uV (fs_hot) | | schematic | open, on signoff/pending |
+| Input-referred noise, .noise and kT/C estimate | 400 uV | 362.8 uV | 418.4 uV (ff_hot), 401.2 uV (fs_hot); 423.3 uV at ff, 1.08 V, 85 C, best-case passives (doc/crossings.rst) | 388 uV (ff_hot), on nominal capacitances | extracted array | open, on signoff/pending |
+| Noise, designed margin | 360 uV | 362.8 uV | 418.4 uV (ff_hot) | | extracted array | open, on signoff/pending |
 | Power at tt | 1.8 mW | 1.56 mW | | 1.37 mW | extracted array | met |
 | Power, designed margin | 1.6 mW | 1.56 mW | | | extracted array | met |
 | Column, reads off the transfer line by more than 15 mV | 0 | 0 of 34 | 0 at every corner | 0 | extracted array | met |
@@ -75,17 +74,22 @@ corners.
 | Flow: worst hold slack | 0 ns | | 0.161 ns (fast) | 0.161 ns | routed logic, OpenSTA | met |
 | Flow: routing DRC and antenna violations | 0 | | 0 | 0 | routed logic | met |
 
-The array rows come from `signoff run signoff/kursa_array.toml` on the sources of c6cc53b,
+The array rows come from `signoff run signoff/kursa_array.toml` on the sources of 26a34ac,
 which also prints the write-bus coupling into the summing nodes, -0.72 fF at tt and down to
 -1.10 fF at ff_hot (doc/layout.rst). The whole run's table (build/signoff/kursa/spec/table.md of a CI
 run) gives every row at every corner. doc/crossings.rst gives the blocks' shortest benches at the crossings of
 process, supply, temperature and passives.
 
-The noise estimate integrates the amplifier and read switches from 10 kHz to 10 GHz at the
-output and the follower from 10 kHz to its write-path noise bandwidth, 1/(4RC), and adds the
-sampling and reset kT/C terms. Every term is referred to the input through the follower's
-gain and the closed-loop gain, both read from the circuit. ngspice has no periodic noise
-analysis, so the figure is an estimate from .noise and kT/C.
+The noise estimate runs the whole column with the extracted array and every gate line at a
+static level, at the corner's own capacitances, which it measures by AC. It adds three terms,
+each from .noise over 10 kHz to 100 GHz. The sampling term is kT/C of the written cell on each
+side and the noise that the follower puts on its plates. The reset term is the charge frozen on
+the summing nodes when RST opens, (C_sum V_sum - Cf V_out)/Cf, with the output short and the
+amplifier. The transfer term is the output with a cell read, in which the currents into the
+summing nodes (the off switches, gate leakage and junction currents) are weighted by
+4 sin^2(pi f T) over the 23.7 ns from RST opening to the strobe, because the reset clears
+them. Every term is referred to the input through the follower's gain and a read gain of one.
+ngspice has no periodic noise analysis, so the figure is an estimate from .noise and kT/C.
 
 Every bench that plays the logic takes its selects, XFER and VALID from flops clocked by the
 drivers' own CLKL. Each whole-column bench but startup holds the output common mode at VOCM
