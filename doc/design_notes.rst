@@ -476,11 +476,11 @@ Noise estimate on nominal capacitances
      Of the three alone, only the 400 fF to ground took the overrange read past 5 mV
      (+5.1 mV at ss_cold), where the landed amplifier's read sits about 4 mV from VOCM.
    - The same with two 100 fF capacitors between the outputs instead, the same differential
-     load with the common mode unloaded: 394.0 uV, but the overrange read +8.3 mV at ss_cold and a
-     pedestal sample's operating point failed there. With the short unchanged, the
-     capacitors between the outputs alone failed one pedestal sample at ss_cold with
-     "timestep too small" at a write, so those runs sit close to ngspice's time-step limit
-     at ss_cold with the pedestal bench's loose tolerances.
+     load with the common mode unloaded: 394.0 uV, but the overrange read +8.3 mV at ss_cold,
+     and the operating points of two pedestal samples failed there. With the short
+     unchanged, the capacitors between the outputs alone failed one pedestal sample at
+     ss_cold with "timestep too small" at a write, so those runs sit close to ngspice's
+     time-step limit at ss_cold with the pedestal bench's loose tolerances.
 
    The noise row stays open at 418.4 uV (ff_hot) and 423.3 uV at the crossing. Closing it
    needs the output levers, so the overdriven read's common-mode recovery at ss_cold comes
