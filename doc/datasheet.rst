@@ -156,15 +156,16 @@ skipped since it was written:
    * - S
      - 0 to 31 - S
      - 2 to 31 - S
-   * - 13, four 3-cell triggers queued
-     - 0 to 18
-     - 2 to 18
+   * - Four 3-cell triggers queued, 13 cells held at once
+     - no bound: S counts every reserved cell skipped since the sample was written, cells
+       reserved and released while it waited among them, so a dense trigger stream can drop a
+       trigger at latency 17 or 18 although the queue has room
+     - no bound, as for 1-cell reads
 
-Four queued triggers hold at most 13 cells, so a latency of 18 or less is always usable while
-the queue has room. Latencies 0 and 1 can't be read in 3-cell mode, because the later samples
-are not taken yet. The logic bench covers latencies 0, 1 and 29 to 31, reserved cells ahead of
-the write pointer, overlapping 3-cell windows and a full queue, and a random stream that was
-accepted at every latency and mode.
+Latencies 0 and 1 can't be read in 3-cell mode, because the later samples are not taken yet.
+The logic bench covers latencies 0, 1 and 29 to 31, reserved cells ahead of the write pointer,
+overlapping 3-cell windows and a full queue, and a random stream that was accepted at every
+latency and mode.
 
 Integration
 -----------
@@ -234,9 +235,11 @@ passives best), sf_cold (1.08 V, -20 C) and fs_hot (1.08 V, 85 C).
 Figures
 -------
 
-Minimum, typical (tt) and maximum over the five corners, with every mismatch sample where a
-row takes samples. Droop is taken at 85 C at every corner. A row over its limit is open and
-stands in signoff/pending with its reason.
+Minimum, typical (tt) and maximum over the five corners, with every mismatch sample where a row
+takes samples. Droop is taken at 85 C at every corner; its figure is dominated by the coupling
+of a full-scale write-bus step into the short-hold read rather than by the hold, so a read
+whose transfer meets such a step moves by up to about that much. A row over its limit is open
+and stands in signoff/pending with its reason.
 
 .. include:: datasheet_figures.rst
 

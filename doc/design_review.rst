@@ -303,3 +303,10 @@ ripple and CI cases (D2, D3, D4, E3, E4) are still open and listed in signoff/pe
      - Whole-column noise bench; three recorded attempts broke other rows.
      - noise; crossing ff, 1.08 V, 85 C.
      - 423.3 uV (crossing); signoff/pending
+   * - N2
+     - The datasheet promised latency 18 usable while the queue has room; the droop row read
+       as hold drift.
+     - note
+     - Latency row gives no bound; droop row names the write-bus step.
+     - documents only
+     - no run

@@ -47,7 +47,7 @@ gives every row's minimum, typical and maximum over the corners.
 | Read settling at 20 ns | 0.2% | 0.009% | 0.117% (ss_cold) | 0.33% (ss_cold) | extracted array | met |
 | Read settling, designed margin | 0.16% | 0.009% | 0.117% (ss_cold) | | extracted array | met |
 | Read settling at the strobe, 21.5 to 23.0 ns after RD | | 0.001% | 0.084% (ss_cold) | 0.21% (ss_cold) | extracted array | printed |
-| Droop over 1 us at 85 C | 1 mV | 0.83 mV | 0.92 mV (fs_hot) | 1.41 mV (ss_cold) | extracted array | met |
+| Droop over 1 us at 85 C; dominated by a full-scale write-bus step's coupling into the short-hold read, not the hold, so a read whose transfer meets such a step moves by up to about this | 1 mV | 0.83 mV | 0.92 mV (fs_hot) | 1.41 mV (ss_cold) | extracted array | met |
 | Input-referred noise, .noise and kT/C estimate | 400 uV | 362.8 uV | 418.4 uV (ff_hot), 401.2 uV (fs_hot); 423.3 uV at ff, 1.08 V, 85 C, best-case passives (doc/crossings.rst) | 388 uV (ff_hot), on nominal capacitances | extracted array | open, on signoff/pending |
 | Noise, designed margin | 360 uV | 362.8 uV | 418.4 uV (ff_hot) | | extracted array | open, on signoff/pending |
 | Power at tt | 1.8 mW | 1.56 mW | | 1.37 mW | extracted array | met |
